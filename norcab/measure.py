@@ -106,3 +106,31 @@ def worst(values, key=abs):
         raise MeasureError("nothing to choose from")
     _finite("values", values)
     return max(values, key=key)
+
+
+def saturation_margin(devices):
+    """Smallest Vds beyond Vdsat over {name: (vds, vdsat)}, and the device that has it.
+
+    The kit's PSP model reports vds and vdss of nmos and pmos alike as positive in forward
+    operation, so a device biased the wrong way round gives a negative margin, never a large one.
+    """
+    if not devices:
+        raise MeasureError("no device to judge")
+    margins = {}
+    for name, pair in devices.items():
+        pair = _finite(f"{name} vds and vdsat", pair)
+        if pair.shape != (2,):
+            raise MeasureError(f"{name} needs exactly vds and vdsat")
+        vds, vdsat = pair
+        margins[name] = vds - abs(vdsat)
+    name = min(margins, key=margins.get)
+    return float(margins[name]), name
+
+
+def switch_drop(drops):
+    """Largest drop across the conducting switches, {name: vds}, and the switch that has it."""
+    if not drops:
+        raise MeasureError("no switch to judge")
+    _finite("switch drops", list(drops.values()))
+    name = max(drops, key=lambda key: abs(drops[key]))
+    return abs(drops[name]), name

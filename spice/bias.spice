@@ -12,7 +12,7 @@ xmnb vnb vnb vss vss sg13_hv_nmos w=2u l=5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 cwnb vnb vss 5f
 
 * vcp: pmos diode at 2 uA, narrow so its vsg exceeds ma's by about 0.5 V
-xmcp vcp vcp avdd avdd sg13_hv_pmos w=1.6u l=10u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xmcp vcp vcp avdd avdd sg13_hv_pmos w=2.8u l=10u as=0.45p ad=0.45p ps=3.4u pd=3.4u
 xmncp vcp vnb vss vss sg13_hv_nmos w=2u l=5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * vcn: diode above vbg, at 2.5 uA and a higher density than the collector cascodes,

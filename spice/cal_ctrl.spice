@@ -1,14 +1,17 @@
 .subckt cal_ctrl dvdd vss clk rst_n rdy cmp t4 t3 t2 t1 t0 half swap az strobe pre_en done error
 
+* clk and rst_n drive no analog block, so they enter the bridge directly with a cell's
+* input load; each clock edge through a kit buffer cost about 60 time points
+Cin_clk clk vss 8f
+Cin_rst rst_n vss 8f
+
 * input buffers
-Xin_clk clk_buf clk dvdd vss sg13g2_buf_2
-Xin_rst rst_n_buf rst_n dvdd vss sg13g2_buf_2
 Xin_rdy rdy_buf rdy dvdd vss sg13g2_buf_2
 Xin_cmp cmp_buf cmp dvdd vss sg13g2_buf_2
 
 * both thresholds sit at mid-rail, so the bridge never passes x. An x on clk
 * would count as a second rising edge in Verilog.
-Ain [clk_buf rst_n_buf rdy_buf cmp_buf] [clk_d rst_n_d rdy_d cmp_d] cal_in_bridge
+Ain [clk rst_n rdy_buf cmp_buf] [clk_d rst_n_d rdy_d cmp_d] cal_in_bridge
 .model cal_in_bridge adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd}
 + rise_delay=1n fall_delay=1n
 

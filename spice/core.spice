@@ -2,8 +2,13 @@
 
 .subckt core avdd vss vbg x g da db vcp vcn swap swapb
 
-* hbt pair, q1 split 8 + 8 around q2
-* separate nx=1 units, since the kit draws one mismatch sample per instance
+* hbt pair: 128 units of q1 split 64 + 64 around 16 of q2, each its own nx=1 instance,
+* since the kit draws 10% of emitter area per instance whatever its size; 16 units of q2
+* leave about 2.8 mV of ptat tilt per sigma (doc/notes/hbt_array.md)
+* r1 and r2: 12 and 45 rsil units of 448 ohm, r2/r1 = 3.75 from the core ratio study
+* at this array; one instance per unit for the same reason (1.2% of sheet per instance)
+* begin of units typed out by scripts/core_array.py
+* q1 side a
 xq1a1 c1 vbg e1 vss npn13G2
 xq1a2 c1 vbg e1 vss npn13G2
 xq1a3 c1 vbg e1 vss npn13G2
@@ -12,8 +17,80 @@ xq1a5 c1 vbg e1 vss npn13G2
 xq1a6 c1 vbg e1 vss npn13G2
 xq1a7 c1 vbg e1 vss npn13G2
 xq1a8 c1 vbg e1 vss npn13G2
-xq2a c2 vbg e vss npn13G2
-xq2b c2 vbg e vss npn13G2
+xq1a9 c1 vbg e1 vss npn13G2
+xq1a10 c1 vbg e1 vss npn13G2
+xq1a11 c1 vbg e1 vss npn13G2
+xq1a12 c1 vbg e1 vss npn13G2
+xq1a13 c1 vbg e1 vss npn13G2
+xq1a14 c1 vbg e1 vss npn13G2
+xq1a15 c1 vbg e1 vss npn13G2
+xq1a16 c1 vbg e1 vss npn13G2
+xq1a17 c1 vbg e1 vss npn13G2
+xq1a18 c1 vbg e1 vss npn13G2
+xq1a19 c1 vbg e1 vss npn13G2
+xq1a20 c1 vbg e1 vss npn13G2
+xq1a21 c1 vbg e1 vss npn13G2
+xq1a22 c1 vbg e1 vss npn13G2
+xq1a23 c1 vbg e1 vss npn13G2
+xq1a24 c1 vbg e1 vss npn13G2
+xq1a25 c1 vbg e1 vss npn13G2
+xq1a26 c1 vbg e1 vss npn13G2
+xq1a27 c1 vbg e1 vss npn13G2
+xq1a28 c1 vbg e1 vss npn13G2
+xq1a29 c1 vbg e1 vss npn13G2
+xq1a30 c1 vbg e1 vss npn13G2
+xq1a31 c1 vbg e1 vss npn13G2
+xq1a32 c1 vbg e1 vss npn13G2
+xq1a33 c1 vbg e1 vss npn13G2
+xq1a34 c1 vbg e1 vss npn13G2
+xq1a35 c1 vbg e1 vss npn13G2
+xq1a36 c1 vbg e1 vss npn13G2
+xq1a37 c1 vbg e1 vss npn13G2
+xq1a38 c1 vbg e1 vss npn13G2
+xq1a39 c1 vbg e1 vss npn13G2
+xq1a40 c1 vbg e1 vss npn13G2
+xq1a41 c1 vbg e1 vss npn13G2
+xq1a42 c1 vbg e1 vss npn13G2
+xq1a43 c1 vbg e1 vss npn13G2
+xq1a44 c1 vbg e1 vss npn13G2
+xq1a45 c1 vbg e1 vss npn13G2
+xq1a46 c1 vbg e1 vss npn13G2
+xq1a47 c1 vbg e1 vss npn13G2
+xq1a48 c1 vbg e1 vss npn13G2
+xq1a49 c1 vbg e1 vss npn13G2
+xq1a50 c1 vbg e1 vss npn13G2
+xq1a51 c1 vbg e1 vss npn13G2
+xq1a52 c1 vbg e1 vss npn13G2
+xq1a53 c1 vbg e1 vss npn13G2
+xq1a54 c1 vbg e1 vss npn13G2
+xq1a55 c1 vbg e1 vss npn13G2
+xq1a56 c1 vbg e1 vss npn13G2
+xq1a57 c1 vbg e1 vss npn13G2
+xq1a58 c1 vbg e1 vss npn13G2
+xq1a59 c1 vbg e1 vss npn13G2
+xq1a60 c1 vbg e1 vss npn13G2
+xq1a61 c1 vbg e1 vss npn13G2
+xq1a62 c1 vbg e1 vss npn13G2
+xq1a63 c1 vbg e1 vss npn13G2
+xq1a64 c1 vbg e1 vss npn13G2
+* q2 in the middle
+xq2_1 c2 vbg e vss npn13G2
+xq2_2 c2 vbg e vss npn13G2
+xq2_3 c2 vbg e vss npn13G2
+xq2_4 c2 vbg e vss npn13G2
+xq2_5 c2 vbg e vss npn13G2
+xq2_6 c2 vbg e vss npn13G2
+xq2_7 c2 vbg e vss npn13G2
+xq2_8 c2 vbg e vss npn13G2
+xq2_9 c2 vbg e vss npn13G2
+xq2_10 c2 vbg e vss npn13G2
+xq2_11 c2 vbg e vss npn13G2
+xq2_12 c2 vbg e vss npn13G2
+xq2_13 c2 vbg e vss npn13G2
+xq2_14 c2 vbg e vss npn13G2
+xq2_15 c2 vbg e vss npn13G2
+xq2_16 c2 vbg e vss npn13G2
+* q1 side b
 xq1b1 c1 vbg e1 vss npn13G2
 xq1b2 c1 vbg e1 vss npn13G2
 xq1b3 c1 vbg e1 vss npn13G2
@@ -22,49 +99,122 @@ xq1b5 c1 vbg e1 vss npn13G2
 xq1b6 c1 vbg e1 vss npn13G2
 xq1b7 c1 vbg e1 vss npn13G2
 xq1b8 c1 vbg e1 vss npn13G2
-
-* r1: 9 rsil units of about 600 ohm in series
-* 9 and 29 units give r2/r1 = 3.22, the smallest box at tt from the core ratio study
-xr1_1 e1 r1_1 vss rsil w=1u l=85u
-xr1_2 r1_1 r1_2 vss rsil w=1u l=85u
-xr1_3 r1_2 r1_3 vss rsil w=1u l=85u
-xr1_4 r1_3 r1_4 vss rsil w=1u l=85u
-xr1_5 r1_4 r1_5 vss rsil w=1u l=85u
-xr1_6 r1_5 r1_6 vss rsil w=1u l=85u
-xr1_7 r1_6 r1_7 vss rsil w=1u l=85u
-xr1_8 r1_7 r1_8 vss rsil w=1u l=85u
-xr1_9 r1_8 e vss rsil w=1u l=85u
-
-* r2: 29 units
-xr2_1 e r2_1 vss rsil w=1u l=85u
-xr2_2 r2_1 r2_2 vss rsil w=1u l=85u
-xr2_3 r2_2 r2_3 vss rsil w=1u l=85u
-xr2_4 r2_3 r2_4 vss rsil w=1u l=85u
-xr2_5 r2_4 r2_5 vss rsil w=1u l=85u
-xr2_6 r2_5 r2_6 vss rsil w=1u l=85u
-xr2_7 r2_6 r2_7 vss rsil w=1u l=85u
-xr2_8 r2_7 r2_8 vss rsil w=1u l=85u
-xr2_9 r2_8 r2_9 vss rsil w=1u l=85u
-xr2_10 r2_9 r2_10 vss rsil w=1u l=85u
-xr2_11 r2_10 r2_11 vss rsil w=1u l=85u
-xr2_12 r2_11 r2_12 vss rsil w=1u l=85u
-xr2_13 r2_12 r2_13 vss rsil w=1u l=85u
-xr2_14 r2_13 r2_14 vss rsil w=1u l=85u
-xr2_15 r2_14 r2_15 vss rsil w=1u l=85u
-xr2_16 r2_15 r2_16 vss rsil w=1u l=85u
-xr2_17 r2_16 r2_17 vss rsil w=1u l=85u
-xr2_18 r2_17 r2_18 vss rsil w=1u l=85u
-xr2_19 r2_18 r2_19 vss rsil w=1u l=85u
-xr2_20 r2_19 r2_20 vss rsil w=1u l=85u
-xr2_21 r2_20 r2_21 vss rsil w=1u l=85u
-xr2_22 r2_21 r2_22 vss rsil w=1u l=85u
-xr2_23 r2_22 r2_23 vss rsil w=1u l=85u
-xr2_24 r2_23 r2_24 vss rsil w=1u l=85u
-xr2_25 r2_24 r2_25 vss rsil w=1u l=85u
-xr2_26 r2_25 r2_26 vss rsil w=1u l=85u
-xr2_27 r2_26 r2_27 vss rsil w=1u l=85u
-xr2_28 r2_27 r2_28 vss rsil w=1u l=85u
-xr2_29 r2_28 vss vss rsil w=1u l=85u
+xq1b9 c1 vbg e1 vss npn13G2
+xq1b10 c1 vbg e1 vss npn13G2
+xq1b11 c1 vbg e1 vss npn13G2
+xq1b12 c1 vbg e1 vss npn13G2
+xq1b13 c1 vbg e1 vss npn13G2
+xq1b14 c1 vbg e1 vss npn13G2
+xq1b15 c1 vbg e1 vss npn13G2
+xq1b16 c1 vbg e1 vss npn13G2
+xq1b17 c1 vbg e1 vss npn13G2
+xq1b18 c1 vbg e1 vss npn13G2
+xq1b19 c1 vbg e1 vss npn13G2
+xq1b20 c1 vbg e1 vss npn13G2
+xq1b21 c1 vbg e1 vss npn13G2
+xq1b22 c1 vbg e1 vss npn13G2
+xq1b23 c1 vbg e1 vss npn13G2
+xq1b24 c1 vbg e1 vss npn13G2
+xq1b25 c1 vbg e1 vss npn13G2
+xq1b26 c1 vbg e1 vss npn13G2
+xq1b27 c1 vbg e1 vss npn13G2
+xq1b28 c1 vbg e1 vss npn13G2
+xq1b29 c1 vbg e1 vss npn13G2
+xq1b30 c1 vbg e1 vss npn13G2
+xq1b31 c1 vbg e1 vss npn13G2
+xq1b32 c1 vbg e1 vss npn13G2
+xq1b33 c1 vbg e1 vss npn13G2
+xq1b34 c1 vbg e1 vss npn13G2
+xq1b35 c1 vbg e1 vss npn13G2
+xq1b36 c1 vbg e1 vss npn13G2
+xq1b37 c1 vbg e1 vss npn13G2
+xq1b38 c1 vbg e1 vss npn13G2
+xq1b39 c1 vbg e1 vss npn13G2
+xq1b40 c1 vbg e1 vss npn13G2
+xq1b41 c1 vbg e1 vss npn13G2
+xq1b42 c1 vbg e1 vss npn13G2
+xq1b43 c1 vbg e1 vss npn13G2
+xq1b44 c1 vbg e1 vss npn13G2
+xq1b45 c1 vbg e1 vss npn13G2
+xq1b46 c1 vbg e1 vss npn13G2
+xq1b47 c1 vbg e1 vss npn13G2
+xq1b48 c1 vbg e1 vss npn13G2
+xq1b49 c1 vbg e1 vss npn13G2
+xq1b50 c1 vbg e1 vss npn13G2
+xq1b51 c1 vbg e1 vss npn13G2
+xq1b52 c1 vbg e1 vss npn13G2
+xq1b53 c1 vbg e1 vss npn13G2
+xq1b54 c1 vbg e1 vss npn13G2
+xq1b55 c1 vbg e1 vss npn13G2
+xq1b56 c1 vbg e1 vss npn13G2
+xq1b57 c1 vbg e1 vss npn13G2
+xq1b58 c1 vbg e1 vss npn13G2
+xq1b59 c1 vbg e1 vss npn13G2
+xq1b60 c1 vbg e1 vss npn13G2
+xq1b61 c1 vbg e1 vss npn13G2
+xq1b62 c1 vbg e1 vss npn13G2
+xq1b63 c1 vbg e1 vss npn13G2
+xq1b64 c1 vbg e1 vss npn13G2
+* r1
+xr1_1 e1 r1_1 vss rsil w=1u l=64u
+xr1_2 r1_1 r1_2 vss rsil w=1u l=64u
+xr1_3 r1_2 r1_3 vss rsil w=1u l=64u
+xr1_4 r1_3 r1_4 vss rsil w=1u l=64u
+xr1_5 r1_4 r1_5 vss rsil w=1u l=64u
+xr1_6 r1_5 r1_6 vss rsil w=1u l=64u
+xr1_7 r1_6 r1_7 vss rsil w=1u l=64u
+xr1_8 r1_7 r1_8 vss rsil w=1u l=64u
+xr1_9 r1_8 r1_9 vss rsil w=1u l=64u
+xr1_10 r1_9 r1_10 vss rsil w=1u l=64u
+xr1_11 r1_10 r1_11 vss rsil w=1u l=64u
+xr1_12 r1_11 e vss rsil w=1u l=64u
+* r2
+xr2_1 e r2_1 vss rsil w=1u l=64u
+xr2_2 r2_1 r2_2 vss rsil w=1u l=64u
+xr2_3 r2_2 r2_3 vss rsil w=1u l=64u
+xr2_4 r2_3 r2_4 vss rsil w=1u l=64u
+xr2_5 r2_4 r2_5 vss rsil w=1u l=64u
+xr2_6 r2_5 r2_6 vss rsil w=1u l=64u
+xr2_7 r2_6 r2_7 vss rsil w=1u l=64u
+xr2_8 r2_7 r2_8 vss rsil w=1u l=64u
+xr2_9 r2_8 r2_9 vss rsil w=1u l=64u
+xr2_10 r2_9 r2_10 vss rsil w=1u l=64u
+xr2_11 r2_10 r2_11 vss rsil w=1u l=64u
+xr2_12 r2_11 r2_12 vss rsil w=1u l=64u
+xr2_13 r2_12 r2_13 vss rsil w=1u l=64u
+xr2_14 r2_13 r2_14 vss rsil w=1u l=64u
+xr2_15 r2_14 r2_15 vss rsil w=1u l=64u
+xr2_16 r2_15 r2_16 vss rsil w=1u l=64u
+xr2_17 r2_16 r2_17 vss rsil w=1u l=64u
+xr2_18 r2_17 r2_18 vss rsil w=1u l=64u
+xr2_19 r2_18 r2_19 vss rsil w=1u l=64u
+xr2_20 r2_19 r2_20 vss rsil w=1u l=64u
+xr2_21 r2_20 r2_21 vss rsil w=1u l=64u
+xr2_22 r2_21 r2_22 vss rsil w=1u l=64u
+xr2_23 r2_22 r2_23 vss rsil w=1u l=64u
+xr2_24 r2_23 r2_24 vss rsil w=1u l=64u
+xr2_25 r2_24 r2_25 vss rsil w=1u l=64u
+xr2_26 r2_25 r2_26 vss rsil w=1u l=64u
+xr2_27 r2_26 r2_27 vss rsil w=1u l=64u
+xr2_28 r2_27 r2_28 vss rsil w=1u l=64u
+xr2_29 r2_28 r2_29 vss rsil w=1u l=64u
+xr2_30 r2_29 r2_30 vss rsil w=1u l=64u
+xr2_31 r2_30 r2_31 vss rsil w=1u l=64u
+xr2_32 r2_31 r2_32 vss rsil w=1u l=64u
+xr2_33 r2_32 r2_33 vss rsil w=1u l=64u
+xr2_34 r2_33 r2_34 vss rsil w=1u l=64u
+xr2_35 r2_34 r2_35 vss rsil w=1u l=64u
+xr2_36 r2_35 r2_36 vss rsil w=1u l=64u
+xr2_37 r2_36 r2_37 vss rsil w=1u l=64u
+xr2_38 r2_37 r2_38 vss rsil w=1u l=64u
+xr2_39 r2_38 r2_39 vss rsil w=1u l=64u
+xr2_40 r2_39 r2_40 vss rsil w=1u l=64u
+xr2_41 r2_40 r2_41 vss rsil w=1u l=64u
+xr2_42 r2_41 r2_42 vss rsil w=1u l=64u
+xr2_43 r2_42 r2_43 vss rsil w=1u l=64u
+xr2_44 r2_43 r2_44 vss rsil w=1u l=64u
+xr2_45 r2_44 vss vss rsil w=1u l=64u
+* end of units
 
 * collector cascodes, gm/ID 12 at 10 uA, L 1u
 * collectors sit near vbg + 0.1 V, under the hbt's bvceo
@@ -76,15 +226,15 @@ xma da g avdd avdd sg13_hv_pmos w=32u l=10u ng=4 as=4.8p ad=4.8p ps=40u pd=40u
 xmb db g avdd avdd sg13_hv_pmos w=32u l=10u ng=4 as=4.8p ad=4.8p ps=40u pd=40u
 
 * pmos cascodes, gm/ID 9 at 10 uA, L 0.5u, small so pa and pb carry little charge across a swap
-xmca pa vcp da avdd sg13_hv_pmos w=10u l=0.5u ng=2 as=1.5p ad=1.5p ps=11u pd=11u
-xmcb pb vcp db avdd sg13_hv_pmos w=10u l=0.5u ng=2 as=1.5p ad=1.5p ps=11u pd=11u
+xmca pa vcp da avdd sg13_hv_pmos w=16u l=0.5u ng=2 as=2.4p ad=2.4p ps=17.2u pd=17.2u
+xmcb pb vcp db avdd sg13_hv_pmos w=16u l=0.5u ng=2 as=2.4p ad=2.4p ps=17.2u pd=17.2u
 
 * swap switches after the cascodes, so their resistance stays out of the ratio
 * state a (swap low): side a feeds the q1 side x, side b the diode side g
-xsa1 x gsw pa avdd sg13_hv_pmos w=4u l=0.5u as=0.6p ad=0.6p ps=8.6u pd=8.6u
-xsb1 g gsw pb avdd sg13_hv_pmos w=4u l=0.5u as=0.6p ad=0.6p ps=8.6u pd=8.6u
-xsa2 g gswb pa avdd sg13_hv_pmos w=4u l=0.5u as=0.6p ad=0.6p ps=8.6u pd=8.6u
-xsb2 x gswb pb avdd sg13_hv_pmos w=4u l=0.5u as=0.6p ad=0.6p ps=8.6u pd=8.6u
+xsa1 x gsw pa avdd sg13_hv_pmos w=6u l=0.5u as=0.9p ad=0.9p ps=12.6u pd=12.6u
+xsb1 g gsw pb avdd sg13_hv_pmos w=6u l=0.5u as=0.9p ad=0.9p ps=12.6u pd=12.6u
+xsa2 g gswb pa avdd sg13_hv_pmos w=6u l=0.5u as=0.9p ad=0.9p ps=12.6u pd=12.6u
+xsb2 x gswb pb avdd sg13_hv_pmos w=6u l=0.5u as=0.9p ad=0.9p ps=12.6u pd=12.6u
 
 * break before make: the level shifter falls faster than it rises, which turned all four
 * switches on together and shorted x to g at each swap. gate drivers that rise fast and

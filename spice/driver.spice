@@ -3,7 +3,7 @@
 .subckt driver avdd vss x vbg vnb
 
 * output device, gm/ID 15 at 10 uA, L 1u, keeps the output pole above 2 MHz on 10 pF
-xmo vbg x sl avdd sg13_hv_pmos w=75u l=1u ng=6 as=11p ad=11p ps=87u pd=87u
+xmo vbg x sl avdd sg13_hv_pmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * current limit of about 16 uA (1.6 times the sink) on the output device, mirrored from vnb;
 * 16 rather than 20 um slows the end of start-up enough to meet the overshoot rows.

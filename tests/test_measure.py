@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from norcab.measure import (MeasureError, average, box_drift_ppm, double_injection, phase_margin, settling_time, worst)
+from norcab.measure import (MeasureError, average, box_drift_ppm, double_injection, phase_margin, saturation_margin,
+                            settling_time, switch_drop, worst)
 from norcab.waves import edges, read_table
 
 
@@ -126,3 +127,35 @@ def test_edges_and_tables(tmp_path):
     short.write_text("time v(a)\n0 1 2\n1 2 3\n")
     with pytest.raises(MeasureError):
         read_table(short)
+
+
+def test_saturation_margin_picks_the_smallest_in_both_orders():
+    first = {"ma": (0.40, 0.30), "mn1": (0.25, 0.10)}
+    second = dict(reversed(list(first.items())))
+    for devices in (first, second):
+        margin, name = saturation_margin(devices)
+        assert name == "ma" and margin == pytest.approx(0.10, abs=1e-9)
+
+
+def test_saturation_margin_of_a_reversed_device_is_negative():
+    margin, name = saturation_margin({"mo": (-0.20, 0.15), "mn1": (0.5, 0.1)})
+    assert name == "mo" and margin == pytest.approx(-0.35, abs=1e-9)
+
+
+def test_saturation_margin_rejects_garbled_input():
+    with pytest.raises(MeasureError):
+        saturation_margin({})
+    with pytest.raises(MeasureError):
+        saturation_margin({"ma": (float("nan"), 0.3)})
+    with pytest.raises(MeasureError):
+        saturation_margin({"ma": (0.4,)})
+
+
+def test_switch_drop_picks_the_largest_in_both_orders():
+    assert switch_drop({"sa1": -0.012, "sb1": 0.031}) == (pytest.approx(0.031), "sb1")
+    assert switch_drop({"sb1": 0.031, "sa1": -0.012}) == (pytest.approx(0.031), "sb1")
+    assert switch_drop({"sa1": -0.040, "sb1": 0.031}) == (pytest.approx(0.040), "sa1")
+    with pytest.raises(MeasureError):
+        switch_drop({})
+    with pytest.raises(MeasureError):
+        switch_drop({"sa1": float("inf")})
