@@ -3,6 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/logic.mk
+include mk/layout.mk
 
 .PHONY: all logic tables sim test unit signoff pending long clean
 
@@ -20,7 +21,7 @@ sim: logic
 unit: logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit $$?; done
 
 # runs too long for CI (about 35 minutes each at tt, in parallel); runs/long.log is their record

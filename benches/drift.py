@@ -11,9 +11,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from norcab import fixture, spice, waves  # noqa: E402
-from norcab.measure import MeasureError, box_drift_ppm  # noqa: E402
+from norcab.measure import MeasureError, average, box_drift_ppm  # noqa: E402
 
 CALIBRATION_TEMP = 27
+
+# done rises near 82 us; the run stops 18 us later, since the drift needs only the held code
+# and the settled output, and the rest of the powerup deck's 170 us costs CPU time
+CALIBRATION_STOP_US = 100
 
 SWEEP = """.options method=gear reltol=1e-5
 .control
@@ -36,6 +40,9 @@ def whole_circuit(folder):
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     top = top.replace(".include cal_ctrl.spice", f".include {stdcells}\n{logic}")
     deck = deck.replace(".include ../spice/norcab.spice", top)
+    deck, count = re.subn(r"(?im)^tran 50n 170u uic$", f"tran 50n {CALIBRATION_STOP_US}u uic", deck)
+    if count != 1:
+        raise MeasureError("the powerup deck has no single tran line of 170 us to shorten")
     return re.sub(r"(?im)^\.end\s*$", "", deck)
 
 
@@ -52,6 +59,7 @@ def main():
     if np.interp(time[-1], time, data["v(done)"]) < half_rail:
         raise MeasureError("calibration did not finish")
     code = sum(int(np.interp(time[-1], time, data[f"v(xdut.t{k})"]) > half_rail) << k for k in range(5))
+    calibrated = average(time, data["v(vbg)"], time[-1] - 5e-6, time[-1])
     print(f"calibrated_code = {code}")
 
     circuit = fixture.reference(0, code)
@@ -71,6 +79,9 @@ def main():
         raise MeasureError(f"the sweep covered {temps.min():g} to {temps.max():g} C, not -40 to 105 C")
     nominal = float(np.interp(CALIBRATION_TEMP, temps, volts))
     print(f"vbg_27_v = {nominal:.5f}")
+    # the sweep carries the calibrated seed's draw only while both decks expand the reference
+    # blocks first and in the same order, so the two outputs at 27 C must agree
+    print(f"draw_agreement_mv = {abs(nominal - calibrated) * 1e3:.4f}")
     print(f"box_mv = {(volts.max() - volts.min()) * 1e3:.3f}")
     print(f"drift_ppm = {box_drift_ppm(temps, volts, nominal):.2f}")
 

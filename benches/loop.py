@@ -14,16 +14,26 @@ from norcab.measure import MeasureError, double_injection, phase_margin, saturat
 
 CASES = [(state, code) for state in (0, 1) for code in (0, 16, 31)]
 
-# mirror, its cascodes, the collector cascodes and the output device, with their polarity
-SATURATED = {
-    "xcore.xma": -1, "xcore.xmb": -1, "xcore.xmca": -1, "xcore.xmcb": -1,
-    "xcore.xmn1": 1, "xcore.xmn2": 1, "xdrv.xmo": -1,
+# mirror, its cascodes, the collector cascodes and the output device:
+# block, name, model, gate, drain, source (nets inside the block)
+SATURATED = [
+    ("core", "mirror a", "sg13_hv_pmos", "g", "da", "avdd"),
+    ("core", "mirror b", "sg13_hv_pmos", "g", "db", "avdd"),
+    ("core", "cascode a", "sg13_hv_pmos", "vcp", "pa", "da"),
+    ("core", "cascode b", "sg13_hv_pmos", "vcp", "pb", "db"),
+    ("core", "collector cascode q1", "sg13_hv_nmos", "vcn", "x", "c1"),
+    ("core", "collector cascode q2", "sg13_hv_nmos", "vcn", "g", "c2"),
+    ("driver", "output device", "sg13_hv_pmos", "x", "vbg", "sl"),
+]
+
+# conducting swap switches in state a and state b, as pairs of core nets
+SWITCHES = {0: (("x", "pa"), ("g", "pb")), 1: (("g", "pa"), ("x", "pb"))}
+
+# instance and port nets of each block in the fixture; x is broken into xa and xb
+BLOCKS = {
+    "core": ("xcore", {"avdd": "avdd", "vbg": "vbg", "x": "xa", "g": "g", "da": "da", "db": "db", "vcp": "vcp", "vcn": "vcn"}),
+    "driver": ("xdrv", {"avdd": "avdd", "x": "xb", "vbg": "vbg", "vnb": "vnb"}),
 }
-
-# conducting swap switches in state a and state b
-SWITCHES = {0: ("xcore.xsa1", "xcore.xsb1"), 1: ("xcore.xsa2", "xcore.xsb2")}
-
-POLARITY = {1: "nsg13_hv_nmos", -1: "nsg13_hv_pmos"}
 
 BREAK = """vz xb xa dc 0 ac 1
 iz 0 xb dc 0 ac 0
@@ -49,24 +59,19 @@ wrdata {name}-i.txt re im
 """
 
 
-def read(path):
-    data = np.loadtxt(path, ndmin=2)
-    if data.ndim != 2 or data.shape[1] < 4:
-        raise MeasureError(f"{path.name} is not two columns of frequency and value")
-    return data[:, 0], data[:, 1] + 1j * data[:, 3]
+def node(block, net):
+    instance, ports = BLOCKS[block]
+    return f"v({ports[net]})" if net in ports else f"v({instance}.{net})"
 
 
-def probe(device, polarity, quantity):
-    block, name = device.split(".")
-    return f"@n.{block}.{name}.{POLARITY[polarity]}[{quantity}]"
-
-
-def probes(state):
-    lines = []
-    for device, polarity in SATURATED.items():
-        lines += [f"print {probe(device, polarity, 'vds')}", f"print {probe(device, polarity, 'vdss')}"]
-    lines += [f"print {probe(device, -1, 'vds')}" for device in SWITCHES[state]]
-    return "\n".join(lines)
+def vdsat_probes(netlist):
+    """The vdss probe of every finger of each device that must stay saturated."""
+    probes = {}
+    for block, name, model, gate, drain, source in SATURATED:
+        instance = BLOCKS[block][0]
+        fingers = spice.instances(netlist, block, model, gate, (drain, source))
+        probes[name] = [f"@n.{instance}.{finger}.n{model}[vdss]" for finger in fingers]
+    return probes
 
 
 def read_probe(log, text):
@@ -76,25 +81,41 @@ def read_probe(log, text):
     return float(found[0])
 
 
+def read(path):
+    data = np.loadtxt(path, ndmin=2)
+    if data.ndim != 2 or data.shape[1] < 4:
+        raise MeasureError(f"{path.name} is not two columns of frequency and value")
+    return data[:, 0], data[:, 1] + 1j * data[:, 3]
+
+
 def main():
     header, netlist, folder = spice.environment()
+    vdsat = vdsat_probes(netlist)
+    nodes = sorted({node(block, net) for block, _, _, _, drain, source in SATURATED for net in (drain, source)}
+                   | {node("core", net) for pairs in SWITCHES.values() for pair in pairs for net in pair})
+    prints = "\n".join(f"print {text}" for text in nodes + [probe for probes in vdsat.values() for probe in probes])
     margins, saturation, drops = [], [], []
     for state, code in CASES:
         circuit = fixture.reference(state, code, "xa", "xb")
         settled = spice.settle(folder, header, netlist, circuit + BREAK, name=f"settle-{state}-{code}")
         start = spice.nodeset(settled)
         name = f"loop-{state}-{code}"
-        analysis = ANALYSIS.format(name=name, probes=probes(state))
+        analysis = ANALYSIS.format(name=name, probes=prints)
         log = spice.run(folder, name, f"* {name}\n{header}\n{netlist}\n{circuit}{BREAK}{start}\n{analysis}")
         label = "ab"[state]
-        devices = {device: (read_probe(log, probe(device, polarity, "vds")), read_probe(log, probe(device, polarity, "vdss")))
-                   for device, polarity in SATURATED.items()}
+
+        devices = {}
+        for block, device, model, _, drain, source in SATURATED:
+            polarity = 1 if model.endswith("nmos") else -1
+            vds = polarity * (read_probe(log, node(block, drain)) - read_probe(log, node(block, source)))
+            devices[device] = (vds, max(read_probe(log, probe) for probe in vdsat[device]))
         margin, device = saturation_margin(devices)
-        drop, switch = switch_drop({device: read_probe(log, probe(device, -1, "vds")) for device in SWITCHES[state]})
+        drop, switch = switch_drop({f"{a}-{b}": read_probe(log, node("core", a)) - read_probe(log, node("core", b))
+                                    for a, b in SWITCHES[state]})
         print(f"saturation_{label}{code}_mv = {margin * 1e3:.1f}")
         print(f"least margin in state {label} code {code}: {device}")
         print(f"switch_drop_{label}{code}_mv = {drop * 1e3:.1f}")
-        print(f"largest drop in state {label} code {code}: {switch}")
+        print(f"largest drop in state {label} code {code}: switch {switch}")
         saturation.append(margin)
         drops.append(drop)
 

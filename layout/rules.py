@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 import sys
 
 import gdstk
@@ -13,7 +14,7 @@ LAYERS = {
 
 LATCHUP_REACH = 20.0
 
-# rule, line wider than, parallel run above, space at least (um), from sg13g2_tech_default.json
+# rule, line wider than, run above, least space (um)
 SPACING = {
     "Metal1": [("M1.e", 0.3, 1.0, 0.22), ("M1.f", 10.0, 10.0, 0.6)],
     **{f"Metal{n}": [(f"M{n}.e", 0.39, 1.0, 0.24), (f"M{n}.f", 10.0, 10.0, 0.6)] for n in range(2, 6)},
@@ -23,6 +24,10 @@ SPACING = {
 
 class LayoutError(Exception):
     pass
+
+
+def layer(shapes, *names):
+    return [polygon for name in names for polygon in shapes.get(LAYERS[name], [])]
 
 
 def load(path, name):
@@ -37,6 +42,7 @@ def load(path, name):
             if not isinstance(reference.cell, gdstk.Cell):
                 raise LayoutError(f"cell {cell.name} places {reference.cell_name}, which the file does not hold")
 
+    # shapes by layer, flattened
     shapes = {}
     for polygon in cells[name].get_polygons():
         shapes.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
@@ -49,13 +55,13 @@ def centre(polygon):
 
 
 def latchup(shapes):
-    layer = lambda name: shapes.get(LAYERS[name], [])
-
     # LU.b with the derivations of ihp-sg13g2.drc: pwell is all but NWell and PWell.block, N+ is Activ
     # outside pSD and nSD.block (nSD itself is not needed), and a substrate tie is Activ in pSD in pwell
-    wells = layer("NWell") + layer("PWell.block")
-    nplus = gdstk.boolean(layer("Activ"), layer("pSD") + layer("nSD.block") + wells, "not")
-    ties = gdstk.boolean(gdstk.boolean(layer("Activ"), layer("pSD"), "and"), wells, "not")
+    wells = layer(shapes, "NWell", "PWell.block")
+    nplus = gdstk.boolean(layer(shapes, "Activ"), layer(shapes, "pSD", "nSD.block") + wells, "not")
+    ties = gdstk.boolean(gdstk.boolean(layer(shapes, "Activ"), layer(shapes, "pSD"), "and"), wells, "not")
+
+    # reach of the ties
     reach = gdstk.offset(ties, LATCHUP_REACH, join="round", tolerance=720, use_union=True)
 
     # 7_2_latchup.drc drops only N+ shapes that miss the grown ties altogether; the far part of a long
@@ -66,6 +72,7 @@ def latchup(shapes):
 
 def edges(polygons):
     """directed boundary edges in nm as rows (ux, uy, line, start, end), interior on the left"""
+    # sides in nm, counter-clockwise
     rows = []
     for polygon in polygons:
         points = np.round(polygon.points * 1000).astype(np.int64)
@@ -78,21 +85,28 @@ def edges(polygons):
     segments = np.vstack(rows)
     segments = segments[np.any(segments[:, :2] != segments[:, 2:], axis=1)]
 
-    # direction, line and position along it
+    # lines taken one way round
     x1, y1, x2, y2 = segments.T
     step = np.gcd(x2 - x1, y2 - y1)
-    ux, uy = (x2 - x1) // step, (y2 - y1) // step
-    line = uy * x1 - ux * y1
-    start, end = ux * x1 + uy * y1, ux * x2 + uy * y2
+    sign = np.where((x2 < x1) | ((x2 == x1) & (y2 < y1)), -1, 1)
+    ux, uy = sign * (x2 - x1) // step, sign * (y2 - y1) // step
+    key = np.column_stack([ux, uy, uy * x1 - ux * y1])
+    along = np.column_stack([ux * x1 + uy * y1, ux * x2 + uy * y2])
+    low, high = along.min(axis=1), along.max(axis=1)
 
-    # gdstk joins a hole to its outline by a cut, which splits a side in two; join such pieces again, so the
-    # run is the whole side
-    order = np.lexsort((start, line, uy, ux))
-    ux, uy, line, start, end = ux[order], uy[order], line[order], start[order], end[order]
-    same = (ux[1:] == ux[:-1]) & (uy[1:] == uy[:-1]) & (line[1:] == line[:-1]) & (start[1:] == end[:-1])
-    first = np.concatenate([[True], ~same])
-    last = np.concatenate([~same, [True]])
-    return np.column_stack([ux[first], uy[first], line[first], start[first], end[last]])
+    # gdstk joins a hole to its outline by a cut that runs there and back, often along a side; summing
+    # the signs along each line cancels the cut and leaves the true boundary, with split sides joined again
+    key = np.concatenate([key, key])
+    place, change = np.concatenate([low, high]), np.concatenate([sign, -sign])
+    order = np.lexsort((place, key[:, 2], key[:, 1], key[:, 0]))
+    key, place, cover = key[order], place[order], np.cumsum(change[order])
+    keep = np.all(key[1:] == key[:-1], axis=1) & (place[1:] > place[:-1]) & (cover[:-1] != 0)
+    key, low, high, side = key[:-1][keep], place[:-1][keep], place[1:][keep], np.sign(cover[:-1][keep])
+
+    join = np.all(key[1:] == key[:-1], axis=1) & (side[1:] == side[:-1]) & (low[1:] == high[:-1])
+    first, last = np.concatenate([[True], ~join]), np.concatenate([~join, [True]])
+    key, low, high, side = key[first], low[first], high[last], side[first]
+    return np.column_stack([side[:, None] * key, np.where(side > 0, low, -high), np.where(side > 0, high, -low)])
 
 
 def facing(wide, metal, space, run):
@@ -102,18 +116,19 @@ def facing(wide, metal, space, run):
         near = wide[(wide[:, 0] == ux) & (wide[:, 1] == uy)]
         far = metal[(metal[:, 0] == -ux) & (metal[:, 1] == -uy)]
 
-        # opposite edges in the frame of the wide edge, sorted by their distance from the origin
+        # opposite edges in the wide edge's frame
         line, low, high = -far[:, 2], -far[:, 4], -far[:, 3]
         order = np.argsort(line)
         line, low, high = line[order], low[order], high[order]
 
-        # opposite edges beyond each wide edge, nearer than space
+        # pairs nearer than space
         lower = np.searchsorted(line, near[:, 2], "right")
         upper = np.searchsorted(line, near[:, 2] + space * 1000 * norm, "left")
         count = upper - lower
         i = np.repeat(np.arange(len(near)), count)
         j = np.repeat(lower - np.cumsum(count) + count, count) + np.arange(count.sum())
 
+        # parallel run
         begin, finish = np.maximum(near[i, 3], low[j]), np.minimum(near[i, 4], high[j])
         hit = finish - begin > run * 1000 * norm
         i, j, begin, finish = i[hit], j[hit], begin[hit], finish[hit]
@@ -127,14 +142,15 @@ def facing(wide, metal, space, run):
 
 def spacing(shapes):
     for name, checks in SPACING.items():
-        metal = shapes.get(LAYERS[name], [])
+        metal = layer(shapes, name)
         lines = edges(gdstk.boolean(metal, [], "or"))
 
         # TM2.bR is not checked within IND, so inductor turns never count as wide
-        source = gdstk.boolean(metal, shapes.get(LAYERS["IND"], []), "not") if name == "TopMetal2" else metal
+        source = gdstk.boolean(metal, layer(shapes, "IND"), "not") if name == "TopMetal2" else metal
 
-        # M1.e, M1.f, Mn.e, Mn.f and TM2.bR: wide is what survives an opening by half the width,
-        # spaced against all of the layer over the parallel run
+        # M1.e, M1.f, Mn.e, Mn.f and TM2.bR: wide is what survives an opening by half the width, spaced
+        # against all of the layer; the kit's deck misses the gap between two wide lines (IHP-Open-PDK
+        # issue 1222), this check does not
         for rule, width, run, space in checks:
             wide = gdstk.offset(gdstk.offset(source, -width / 2, use_union=True), width / 2, use_union=True)
             for x, y, gap, overlap in facing(edges(wide), lines, space, run):
@@ -147,7 +163,7 @@ def main(argv):
         print("usage: rules.py GDS CELL", file=sys.stderr)
         return 2
 
-    # a failure of any kind ends in 2, never in a count that could read as a pass
+    # any failure exits 2, so that a check that did not run never passes
     try:
         shapes = load(argv[1], argv[2])
         found = sorted(set(latchup(shapes)) | set(spacing(shapes)))
@@ -155,8 +171,8 @@ def main(argv):
         print(f"rules: cannot check {argv[2]} in {argv[1]}: {error}", file=sys.stderr)
         return 2
 
-    for rule, layer, x, y, detail in found:
-        print(f"{rule} {layer} at ({x:.3f}, {y:.3f}) um: {detail}")
+    for rule, name, x, y, detail in found:
+        print(f"{rule} {name} at ({x:.3f}, {y:.3f}) um: {detail}")
     print(f"rules: {len(found)} violations")
     return 1 if found else 0
 

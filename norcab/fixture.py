@@ -31,4 +31,7 @@ xdrv avdd 0 {x_driver} vbg vnb driver
 cin vbg 0 2p
 cload vbg 0 10p
 rpre ipre 0 100k
+* the extracted core ties each resistor body net to ground through 1e15 ohm only, below the
+* pivot tolerance, so .op found a singular matrix; 1e12 ohm from every node gives them a dc path
+.options rshunt=1e12
 """

@@ -95,3 +95,26 @@ def command(main, name):
     except (MeasureError, SimulationError, OSError, ValueError, KeyError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def instances(netlist, subckt, model, gate, ends):
+    """Names of the MOS instances of subckt with this model, gate net and drain and source nets (either order).
+
+    The drawn core comes back from extraction finger by finger and renumbered, so devices are
+    found by what they connect, in the schematic and the extracted netlist alike.
+    """
+    text = re.sub(r"\n\+", " ", netlist)
+    body = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s.*?^\.ends", text, re.I | re.M | re.S)
+    if not body:
+        raise SimulationError(f"the netlist has no subcircuit {subckt}")
+    found = []
+    for line in body.group(0).splitlines():
+        words = line.lower().split()
+        if len(words) < 6 or not words[0].startswith("x") or words[5] != model:
+            continue
+        drain, gate_net, source = words[1:4]
+        if gate_net == gate and {drain, source} == set(ends):
+            found.append(words[0])
+    if not found:
+        raise SimulationError(f"{subckt} has no {model} with gate {gate} between {ends[0]} and {ends[1]}")
+    return found

@@ -273,13 +273,5 @@ xmclamp avdd vcn x vss sg13_hv_nmos w=40u l=1u ng=4 as=6p ad=6p ps=46u pd=46u
 xmd1 n1 n1 avdd avdd sg13_hv_pmos w=4u l=1u as=0.6p ad=0.6p ps=8.6u pd=8.6u
 xmd2 x x n1 avdd sg13_hv_pmos w=4u l=1u as=0.6p ad=0.6p ps=8.6u pd=8.6u
 
-* wire loads until drawn
-cwx x vss 20f
-cwg g vss 40f
-cwb vbg vss 60f
-cwc1 c1 vss 30f
-cwc2 c2 vss 10f
-cwst st vss 5f
-cwok ok vss 5f
 
 .ends core

@@ -8,7 +8,8 @@ import pytest
 
 SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "rules.py"
 
-ACTIV, PSD, NWELL, METAL1, METAL2, TOPMETAL2 = (1, 0), (14, 0), (31, 0), (8, 0), (10, 0), (134, 0)
+ACTIV, NSD_BLOCK, PSD, NWELL, PWELL_BLOCK = (1, 0), (7, 21), (14, 0), (31, 0), (46, 21)
+METAL1, METAL2, TOPMETAL2 = (8, 0), (10, 0), (134, 0)
 
 
 def box(layer, x0, y0, x1, y1):
@@ -59,8 +60,9 @@ def test_far_end_of_a_long_nplus_strip_is_flagged(tmp_path):
     assert found == ["LU.b Activ at (26.000, 0.500) um: N+ farther than 20 um from a substrate tie"]
 
 
-def test_nplus_in_nwell_is_not_checked(tmp_path):
-    assert flagged(tmp_path, *tie(), box(ACTIV, 30, 0, 31, 1), box(NWELL, 29, -1, 32, 2)) == []
+@pytest.mark.parametrize("well", [NWELL, PWELL_BLOCK])
+def test_nplus_outside_pwell_is_not_checked(tmp_path, well):
+    assert flagged(tmp_path, *tie(), box(ACTIV, 30, 0, 31, 1), box(well, 29, -1, 32, 2)) == []
 
 
 def test_pactiv_in_nwell_is_no_tie(tmp_path):
@@ -68,8 +70,9 @@ def test_pactiv_in_nwell_is_no_tie(tmp_path):
     assert [line.split()[0] for line in found] == ["LU.b"]
 
 
-def test_activ_in_psd_is_no_nplus(tmp_path):
-    assert flagged(tmp_path, *tie(), box(ACTIV, 30, 0, 31, 1), box(PSD, 29.8, -0.2, 31.2, 1.2)) == []
+@pytest.mark.parametrize("implant", [PSD, NSD_BLOCK])
+def test_activ_in_psd_or_nsd_block_is_no_nplus(tmp_path, implant):
+    assert flagged(tmp_path, *tie(), box(ACTIV, 30, 0, 31, 1), box(implant, 29.8, -0.2, 31.2, 1.2)) == []
 
 
 # wide metal
@@ -99,8 +102,8 @@ def test_violation_names_layer_place_and_space(tmp_path, angle, place):
 def test_lines_at_45_degrees(tmp_path, step, rules):
     # corners on the nm grid keep the sides at exactly 45 degrees; the line is 0.4002 um wide and
     # the gap is step times the square root of 2
-    wide = gdstk.Polygon([(0, 0), (2, 2), (1.717, 2.283), (-0.283, 0.283)], layer=8)
-    other = gdstk.Polygon([(0, 0), (2, 2), (1.859, 2.141), (-0.141, 0.141)], layer=8)
+    wide = gdstk.Polygon([(0, 0), (2, 2), (1.717, 2.283), (-0.283, 0.283)], layer=METAL1[0])
+    other = gdstk.Polygon([(0, 0), (2, 2), (1.859, 2.141), (-0.141, 0.141)], layer=METAL1[0])
     other.translate(-0.283 - step, 0.283 + step)
     found = flagged(tmp_path, wide, other)
     assert [line.split()[0] for line in found] == rules
@@ -111,15 +114,24 @@ def test_two_wide_lines_give_one_violation(tmp_path):
 
 
 def test_wide_part_of_a_bent_line_counts(tmp_path):
-    bend = gdstk.boolean(box(METAL1, 0, 0, 2, 0.4), box(METAL1, 0, 0, 0.2, 3), "or", layer=8)
+    bend = gdstk.boolean(box(METAL1, 0, 0, 2, 0.4), box(METAL1, 0, 0, 0.2, 3), "or", layer=METAL1[0])
     found = flagged(tmp_path, *bend, box(METAL1, 0.4, 0.61, 2, 0.81))
     assert [line.split()[0] for line in found] == ["M1.e"]
 
 
 def test_side_of_a_wide_ring_counts_in_full(tmp_path):
-    ring = gdstk.boolean(box(METAL1, 0, 0, 1.6, 1.6), box(METAL1, 0.4, 0.8, 1.2, 1.2), "not", layer=8)
+    ring = gdstk.boolean(box(METAL1, 0, 0, 1.6, 1.6), box(METAL1, 0.4, 0.8, 1.2, 1.2), "not", layer=METAL1[0])
     found = flagged(tmp_path, *ring, box(METAL1, -0.41, 0, -0.21, 1.6))
     assert found == ["M1.e Metal1 at (-0.105, 0.800) um: space 0.210 um below 0.22 over a run of 1.600 um"]
+
+
+def test_gaps_beside_a_hole_are_measured_apart(tmp_path):
+    # the narrow cross bars close a hole, which gdstk joins to the outline along the lower line
+    shapes = [box(METAL1, 0, 0, 10, 0.2), box(METAL1, 0, 0.4, 10, 0.9)]
+    shapes += [box(METAL1, x, -1, x + 0.2, 2) for x in (4, 6)]
+    found = flagged(tmp_path, *shapes)
+    assert [line.split(": ")[0] for line in found] == [
+        "M1.e Metal1 at (2.000, 0.300) um", "M1.e Metal1 at (5.100, 0.300) um", "M1.e Metal1 at (8.100, 0.300) um"]
 
 
 def test_runs_of_two_neighbours_in_a_row_do_not_add_up(tmp_path):
