@@ -15,9 +15,9 @@ from norcab.measure import MeasureError, average, box_drift_ppm  # noqa: E402
 
 CALIBRATION_TEMP = 27
 
-# done rises near 82 us; the run stops 18 us later, since the drift needs only the held code
-# and the settled output, and the rest of the powerup deck's 170 us costs CPU time
-CALIBRATION_STOP_US = 100
+# done rises near 82 us; the run stops 13 us later, since the drift needs only the held code
+# and the settled output, and the rest of the powerup deck's 130 us costs CPU time
+CALIBRATION_STOP_US = 95
 
 SWEEP = """.options method=gear reltol=1e-5
 .control
@@ -40,9 +40,9 @@ def whole_circuit(folder):
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     top = top.replace(".include cal_ctrl.spice", f".include {stdcells}\n{logic}")
     deck = deck.replace(".include ../spice/norcab.spice", top)
-    deck, count = re.subn(r"(?im)^tran 50n 170u uic$", f"tran 50n {CALIBRATION_STOP_US}u uic", deck)
+    deck, count = re.subn(r"(?im)^tran 50n 130u uic$", f"tran 50n {CALIBRATION_STOP_US}u uic", deck)
     if count != 1:
-        raise MeasureError("the powerup deck has no single tran line of 170 us to shorten")
+        raise MeasureError("the powerup deck has no single tran line of 130 us to shorten")
     return re.sub(r"(?im)^\.end\s*$", "", deck)
 
 

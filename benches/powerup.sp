@@ -14,10 +14,10 @@ rdvdd dvdd_s dvdd 2
 cdvdd dvdd 0 100p
 
 * clock 2 MHz and reset released at 1 us, through 1 kohm with 1 ns edges; the clock stops
-* after 220 cycles (110 us), well after done, as a system may stop it once calibrated.
-* Each clock edge costs about 60 time points in the kit's input buffer, so the idle tail
-* without edges and the shorter edges cut the run time (doc/notes/powerup_runtime.md)
-vclk clk_s 0 pulse(0 {dvdd} 0 1n 1n 249n 500n 220)
+* after 180 cycles (90 us), 8 us after done, as a system may stop it once calibrated.
+* Each clock edge costs time points, so the idle tail without edges cuts the run time
+* (doc/notes/powerup_runtime.md)
+vclk clk_s 0 pulse(0 {dvdd} 0 1n 1n 249n 500n 180)
 rclk clk_s clk 1k
 vrst rst_s 0 pwl(0 0 1u 0 1.005u {dvdd})
 rrst rst_s rst_n 1k
@@ -29,7 +29,7 @@ cload vbg 0 10p
 
 .control
 save v(vbg) v(done) v(error) v(xdut.swap) v(xdut.az) v(xdut.strobe) v(xdut.rdy) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.half) v(xdut.xcore.c1) v(xdut.xcore.c2) v(avdd) i(vavdd) i(vdvdd)
-tran 50n 170u uic
+tran 50n 130u uic
 set wr_singlescale
 set wr_vecnames
 wrdata powerup.txt v(vbg) v(done) v(error) v(xdut.swap) v(xdut.az) v(xdut.strobe) v(xdut.rdy) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.half) v(xdut.xcore.c1) v(xdut.xcore.c2) v(avdd) i(vavdd) i(vdvdd)

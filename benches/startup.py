@@ -15,11 +15,14 @@ CASES = {
     "ramp_10us": ("pwl(0 0 1u 0 11u {vdd})", "dc {dvdd}", 11e-6, 80e-6, ""),
     "ramp_1ms": ("pwl(0 0 1u 0 1001u {vdd})", "dc {dvdd}", 1001e-6, 1070e-6, ""),
     "avdd_first": ("pwl(0 0 1u 0 11u {vdd})", "pwl(0 0 111u 0 121u {dvdd})", 11e-6, 190e-6, ""),
-    # avdd steps in 10 ns onto a mirror already at avdd with no current anywhere; a step from
-    # exactly zero current stalls the hbt self-heating model in ngspice
-    "settled_off": ("pwl(0 0 10n {vdd})", "dc {dvdd}", 10e-9, 80e-6,
+    # avdd already up, on a mirror at avdd with no current anywhere. Every bench net starts at its
+    # own level: with the drawn core's coupling capacitors, a start with avdd stepping under these
+    # initial conditions, or with the level shifters' nets at zero, stopped at the first time point
+    "settled_off": ("dc {vdd}", "dc {dvdd}", 0.0, 80e-6,
                     ".ic v(g)={vdd} v(xa)={vdd} v(da)={vdd} v(db)={vdd} v(vcp)={vdd} v(vcn)=0 v(vbg)=0 v(vnb)=0\n"
-                    "+ v(xcore.pa)={vdd} v(xcore.pb)={vdd} v(xcore.st)={vdd} v(xcore.ok)={vdd}"),
+                    "+ v(xcore.pa)={vdd} v(xcore.pb)={vdd} v(xcore.st)={vdd} v(xcore.ok)={vdd}\n"
+                    "+ v(avdd)={vdd} v(avdd_s)={vdd} v(dvdd)={dvdd} v(dvdd_s)={dvdd} v(hi)={dvdd} v(lo)=0 v(t4)={vdd} v(t4b)=0\n"
+                    "+ " + " ".join(f"v({net})=0 v({net}b)={{vdd}}" for net in ("t3", "t2", "t1", "t0", "half", "swap", "pre_en"))),
 }
 
 CIRCUIT = """vavdd avdd_s 0 {avdd}
@@ -54,20 +57,27 @@ rpre ipre 0 100k
 * while dvdd crossed 0.76 V and the level shifters flipped (doc/notes/startup_nan.md)
 .options method=gear reltol=1e-5
 .control
-save v(vbg) v(xa) v(g) v(vcn) v(xcore.c1) v(xcore.c2) @n.xcore.xminj.nsg13_hv_nmos[ids] @n.xcore.xming.nsg13_hv_nmos[ids]
+save v(vbg) v(xa) v(g) v(vcn) v(xcore.c1) v(xcore.c2) {injectors}
 tran 20n {stop} uic
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(vbg) v(xa) v(g) v(vcn) v(xcore.c1) v(xcore.c2) @n.xcore.xminj.nsg13_hv_nmos[ids] @n.xcore.xming.nsg13_hv_nmos[ids]
+wrdata {name}.txt v(vbg) v(xa) v(g) v(vcn) v(xcore.c1) v(xcore.c2) {injectors}
 .endc
 """
 
 
+def injectors(netlist):
+    """Drain current probes of every finger of the two start-up injectors, on x and on g."""
+    fingers = [finger for end in ("x", "g") for finger in spice.instances(netlist, "core", "sg13_hv_nmos", "st", (end, "vss"))]
+    return " ".join(f"@n.xcore.{finger}.nsg13_hv_nmos[ids]" for finger in fingers), len(fingers)
+
+
 def main():
     header, netlist, folder = spice.environment()
+    probes, count = injectors(netlist)
     starts, injections, peaks, collectors = [], [], [], []
     for name, (avdd, dvdd, ramp_end, stop, ic) in CASES.items():
-        body = CIRCUIT.format(avdd=avdd, dvdd=dvdd, ic=ic, stop=f"{stop * 1e6:g}u", name=name)
+        body = CIRCUIT.format(avdd=avdd, dvdd=dvdd, ic=ic, stop=f"{stop * 1e6:g}u", name=name, injectors=probes)
         spice.run(folder, name, f"* startup {name}\n{header}\n{netlist}\n{body}", minutes=25)
         data = waves.read_table(folder / f"{name}.txt")
         time, vbg = data["time"], data["v(vbg)"]
@@ -76,8 +86,8 @@ def main():
             raise MeasureError(f"{name}: the output ended at {final:.3f} V, so the core did not start")
         start = settling_time(time, vbg, final, 0.01 * final, start=ramp_end)
         currents = [column for key, column in data.items() if key.startswith("@n.")]
-        if len(currents) != 2:
-            raise MeasureError(f"{name}: the injector currents are missing")
+        if len(currents) != count:
+            raise MeasureError(f"{name}: {len(currents)} of {count} injector currents were written")
         injection = abs(sum(np.interp(stop, time, column) for column in currents))
         peak = vbg.max()
         collector = max(data["v(xcore.c1)"].max(), data["v(xcore.c2)"].max())
