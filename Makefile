@@ -4,6 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 .PHONY: all logic tables sim test unit signoff pending long clean
 

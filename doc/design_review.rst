@@ -120,3 +120,63 @@ Later findings from simulation of the first cut are added at the end of the tabl
      - minor
      - The startup bench runs at reltol 1e-5.
      - startup at every corner; ``doc/notes/startup_nan.md``.
+   * - 14
+     - The swap removes only the mirror's error. With 2 and 16 HBT units the kit's 10% area draw per instance spread ``vbg`` by about 14 mV sigma, PTAT, and roughly one part in twenty missed 80 ppm/C after calibration. The drift row ran on the nominal draw only.
+     - serious
+     - 16 and 128 units (finding 17); the locked row ``drift_mismatch`` holds each of 10 seeds at every corner.
+     - drift bench with 10 seeds at tt, slow and fast (``drift_mismatch``); the yield over many draws from the model waits for the model and stays in ``signoff/pending``.
+   * - 15
+     - Three quarters of a powerup run's time points came from clock edges in the transistor-level input buffer of ``clk``, and CI was near 30 minutes before the drift seeds were added.
+     - serious
+     - ``clk`` and ``rst_n`` enter the logic bridge directly, each pin loaded by 8 fF; the clock stops after 180 cycles (8 us after ``done``) and the run ends at 130 us; the drift bench stops its calibration run at 95 us.
+     - powerup at tt before the HBT change: 110 s instead of about 228 s, every figure the same to the last digit; the README gives the CI wall time and the sum of CPU time.
+   * - 16
+     - With 8 and 64 units every Vbe falls by NF Vt ln 4, so R2/R1 = 3.22 leaves a PTAT tilt of 18.5 mV on every part.
+     - serious
+     - R2/R1 refitted at the final array: 3.74 for the smallest box, built as 12 and 45 rsil units (3.75).
+     - ``scripts/core_ratio.py`` (``doc/core_ratio_table.md``); drift rows.
+   * - 17
+     - With 8 and 64 units a seed fails past 2.4 to 3.1 sigma of HBT tilt.
+     - serious
+     - 16 and 128 units, each its own instance; 3.0 mV of tilt per sigma with the resistor strings, so a seed reaches 80 ppm/C only past about 3.2 to 3.5 sigma.
+     - ``doc/notes/hbt_array.md``; ``drift_mismatch``.
+   * - 18
+     - The x-side PMOS cascode had 2 mV beyond Vdsat at tt and was in triode at fast, because the driver's Vsg left the mirror stack too little room.
+     - serious
+     - Output device 10/1 um for a higher Vsg, a wider vcp diode for less mirror Vds, wider cascodes and swap switches; rows of the project's own ``saturation`` (at least 50 mV) and ``switch_drop`` (at most 30 mV).
+     - loop bench at every corner, both states, codes 0, 16 and 31; ``doc/notes/saturation.md``.
+   * - 19
+     - Without the input buffer the bench's 1 kohm on ``clk`` and ``rst_n`` would drive no load.
+     - minor
+     - 8 fF on each pin inside ``cal_ctrl.spice``.
+     - powerup deck.
+   * - 20
+     - d_cosim draws no current, so ``supply_ua`` leaves out the logic.
+     - minor
+     - The datasheet will add the logic's current from the flow's power report as an estimate.
+     - not covered yet: the flow is not scripted and stays in ``signoff/pending``.
+   * - 21
+     - Seed residuals reached 1.1 LSB at fast, about 0.3 mV beyond the rounding.
+     - minor
+     - Kept inside the 0.76 mV budget; the README gives the state difference before the search and after calibration for every seed.
+     - powerup mismatch runs; ``doc/difference.png``.
+   * - 22
+     - An extraction that merges unit HBTs or resistor units gives one mismatch draw per merged device.
+     - minor
+     - The drawn core keeps one instance per unit; the extracted netlist holds 144 HBTs and 57 rsil units, one instance each, after the shorted dummies are dropped.
+     - extracted netlist (``layout/extracted.py`` counts); the README gives the 10-seed spread of ``vbg`` on the extracted core beside the schematic's.
+   * - 23
+     - At 16 and 128 units Q1's Vbe falls to about 0.47 V at 105 C, below the card's stated range of 0.65 to 0.96 V.
+     - minor
+     - Stated as a model limit in ``doc/notes/core_ratio.md``; the datasheet will repeat it.
+     - ``scripts/core_ratio.py`` prints Vbe of both units over temperature.
+   * - E1
+     - With the drawn core every ``.op`` failed: rsil body nets tied to ground through 1e15 ohm only, and 56 dummy HBTs at exactly zero current in the kit's model.
+     - serious
+     - ``rshunt=1e12`` in the reference fixture; the simulated copy of the extraction drops the shorted dummies, as LVS does.
+     - loop, noise, supply rejection and drift on the extracted core at every corner; ``doc/notes/extracted_dummies.md``.
+   * - E2
+     - The startup bench's settled-off case stopped at its first time point on the extracted core.
+     - minor
+     - The case starts with AVDD up and every bench net at its own level.
+     - startup bench, case ``settled_off``, at every corner.

@@ -231,10 +231,10 @@ xmcb pb vcp db avdd sg13_hv_pmos w=16u l=0.5u ng=2 as=2.4p ad=2.4p ps=17.2u pd=1
 
 * swap switches after the cascodes, so their resistance stays out of the ratio
 * state a (swap low): side a feeds the q1 side x, side b the diode side g
-xsa1 x gsw pa avdd sg13_hv_pmos w=6u l=0.5u as=0.9p ad=0.9p ps=12.6u pd=12.6u
-xsb1 g gsw pb avdd sg13_hv_pmos w=6u l=0.5u as=0.9p ad=0.9p ps=12.6u pd=12.6u
-xsa2 g gswb pa avdd sg13_hv_pmos w=6u l=0.5u as=0.9p ad=0.9p ps=12.6u pd=12.6u
-xsb2 x gswb pb avdd sg13_hv_pmos w=6u l=0.5u as=0.9p ad=0.9p ps=12.6u pd=12.6u
+xsa1 x gsw pa avdd sg13_hv_pmos w=9u l=0.5u as=1.35p ad=1.35p ps=18.6u pd=18.6u
+xsb1 g gsw pb avdd sg13_hv_pmos w=9u l=0.5u as=1.35p ad=1.35p ps=18.6u pd=18.6u
+xsa2 g gswb pa avdd sg13_hv_pmos w=9u l=0.5u as=1.35p ad=1.35p ps=18.6u pd=18.6u
+xsb2 x gswb pb avdd sg13_hv_pmos w=9u l=0.5u as=1.35p ad=1.35p ps=18.6u pd=18.6u
 
 * break before make: the level shifter falls faster than it rises, which turned all four
 * switches on together and shorted x to g at each swap. gate drivers that rise fast and
