@@ -46,7 +46,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: unit rules signoff pending
 
 clean:
 	rm -rf build spec

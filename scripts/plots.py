@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the waveforms of a signoff run: the power-up and calibration at tt, and
-the output against temperature at each corner with the code held.
+"""Datasheet plots from the waveforms of a signoff run: the power-up and calibration at tt, the
+output against temperature at each corner and for each seed with the code held, and the state
+difference before the search and after calibration over the seeds.
 
     python3 scripts/plots.py [SPEC_FOLDER [LABEL]]   (default build/signoff/norcab/spec)
 
 LABEL names the run in the titles, such as "CI run of 2026-12-25".
 
-Writes doc/powerup_tt.png and doc/drift.png; each plot names the run folder it was read from.
+Writes doc/powerup_tt.png, doc/drift.png and doc/difference.png.
 """
 
 import sys
@@ -21,6 +22,9 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from norcab import waves  # noqa: E402
+from norcab.measure import MeasureError  # noqa: E402
+
+VIEW = "core extracted, other blocks schematic"
 
 
 def powerup(spec, out, label):
@@ -38,22 +42,56 @@ def powerup(spec, out, label):
     bottom.set_ylim(-5, 5)
     bottom.set_ylabel("vbg - final (mV)")
     bottom.set_xlabel("time (us)")
-    top.set_title(f"power-up and calibration, tt, schematic, {label}", fontsize=8)
+    top.set_title(f"power-up and calibration, tt, {VIEW}, {label}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 
 
+def sweep(folder):
+    data = np.vstack([np.loadtxt(folder / f"{name}.txt", ndmin=2)[:, :2] for name in ("cold", "hot")])
+    return data[np.argsort(data[:, 0])]
+
+
 def drift(spec, out, label):
     fig, axis = plt.subplots(figsize=(6.4, 3.6))
-    for corner in ("tt", "slow", "fast"):
-        folder = spec / "drift" / corner
-        sweep = np.vstack([np.loadtxt(folder / f"{name}.txt", ndmin=2)[:, :2] for name in ("cold", "hot")])
-        sweep = sweep[np.argsort(sweep[:, 0])]
-        axis.plot(sweep[:, 0], sweep[:, 1], label=corner)
+    colors = {"tt": "C0", "slow": "C1", "fast": "C2"}
+    for corner, color in colors.items():
+        for folder in sorted((spec / "drift").glob(f"{corner}_sample_*")):
+            data = sweep(folder)
+            axis.plot(data[:, 0], data[:, 1], color=color, linewidth=0.5, alpha=0.5)
+        data = sweep(spec / "drift" / corner)
+        axis.plot(data[:, 0], data[:, 1], color=color, linewidth=2, label=f"{corner} (thin: 10 seeds)")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("vbg (V)")
     axis.legend(fontsize=8)
-    axis.set_title(f"output, code held from a calibration at 27 C, schematic, {label}", fontsize=8)
+    axis.set_title(f"output, code held from a calibration at 27 C, {VIEW}, {label}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
+def figure(log, name):
+    for line in log.read_text().splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() == name:
+            return float(value)
+    raise MeasureError(f"{log} has no {name}")
+
+
+def difference(spec, out, label):
+    logs = sorted((spec / "powerup").glob("*_sample_*/post.log"))
+    if not logs:
+        raise MeasureError(f"{spec} holds no powerup seed")
+    before = [figure(log, "difference_before_mv") for log in logs]
+    after = [figure(log, "difference_mv") for log in logs]
+    fig, axis = plt.subplots(figsize=(6.4, 3.2))
+    bins = np.linspace(0, max(before + after) * 1.05, 25)
+    axis.hist(before, bins=bins, alpha=0.6, label="before the search (code 16)")
+    axis.hist(after, bins=bins, alpha=0.6, label="after calibration")
+    axis.axvline(1.0, color="k", linestyle="--", linewidth=1, label="limit 1 mV")
+    axis.set_xlabel("state difference (mV)")
+    axis.set_ylabel("seeds")
+    axis.legend(fontsize=8)
+    axis.set_title(f"{len(logs)} mismatch seeds at tt, slow and fast, {VIEW}, {label}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 
@@ -65,6 +103,7 @@ def main():
         sys.exit(f"plots: no run folder {spec}")
     powerup(spec, ROOT / "doc/powerup_tt.png", label)
     drift(spec, ROOT / "doc/drift.png", label)
+    difference(spec, ROOT / "doc/difference.png", label)
 
 
 if __name__ == "__main__":

@@ -43,7 +43,9 @@ meas tran q_pos_second find v(q_pos) at=5.2u
 meas tran q_neg_second find v(q_neg) at=5.2u
 
 * decision time and idle current
-meas tran decide_s trig v(clk) val=0.6 rise=2 targ v(q_pos) val=0.6 fall=1
+* the target is searched from just before the second strobe, since at some corners q_pos
+* dips through 0.6 V while both outputs start from mid-rail
+meas tran decide_s trig v(clk) val=0.6 rise=2 targ v(q_pos) val=0.6 fall=1 td=4.4u
 meas tran idle_ua avg idd from=5.3u to=5.5u
 let decide_ns = decide_s * 1e9
 let idle_na = idle_ua * 1e3
