@@ -55,7 +55,7 @@ rpre ipre 0 100k
 {ic}
 * reltol 1e-5: at 1e-4 the avdd_first case stopped at tt with a NaN in the hbt self-heating
 * while dvdd crossed 0.76 V and the level shifters flipped (doc/notes/startup_nan.md)
-.options method=gear reltol=1e-5
+.options method=gear reltol=1e-5 klu
 .control
 save v(vbg) v(xa) v(g) v(vcn) v(xcore.c1) v(xcore.c2) {injectors}
 tran 20n {stop} uic

@@ -80,7 +80,7 @@ def settle(folder, header, netlist, circuit, stop_us=40.0, name="settle"):
     """Power the circuit up by its own ramp (uic) and return the node voltages at the end."""
     start = stop_us - 0.2
     text = (f"* {name}\n{header}\n{netlist}\n{circuit}\n"
-            f".options method=gear reltol=1e-4\n"
+            f".options method=gear reltol=1e-4 klu\n"
             f".tran 20n {stop_us}u {start}u uic\n"
             f".control\nset filetype=ascii\nrun\nwrite {name}.raw\n.endc\n.end\n")
     run(folder, name, text)

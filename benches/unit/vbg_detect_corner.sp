@@ -7,7 +7,11 @@ vbg_detect unit bench at the corner's temperature
 .include ../../spice/vbg_detect.spice
 
 Vdvdd dvdd 0 {dvdd}
-Vvbg vbg 0 pwl(0 0 100u 0 1.1m 1.4 1.2m 1.4 1.3m 1.07 1.5m 1.07 2.5m 0 2.6m 0)
+* vbg through the reference's output resistance and its 10 pF load; driven straight from an
+* ideal source, the falling ramp stalled at the detector's snap at ss, -40 C, 3.0 V
+Vvbg vbg_s 0 pwl(0 0 100u 0 1.1m 1.4 1.2m 1.4 1.3m 1.07 1.5m 1.07 2.5m 0 2.6m 0)
+Rvbg vbg_s vbg 1k
+Cvbg vbg 0 10p
 XDUT dvdd 0 vbg rdy vbg_detect
 Cload rdy 0 20f
 
