@@ -16,7 +16,7 @@ A first run on the schematic core (started 13:56 UTC) found these, each mended a
 | crossing | what failed | fix | result after the fix |
 |---|---|---|---|
 | ss_cold_low_bcs | `switch_drop` 37.9 mV (at most 30), the swap switches at low AVDD, cold, with 16% more core current from best-case rsil | swap switches 6/0.5 to 9/0.5 um | 25.9 mV (`make crossings`, extracted core) |
-| ss_cold_high | powerup stopped with `Timestep too small` in a Q1 unit at 41.5 us | none made; the run on the extracted core with KLU-free decks of that time finished | state difference 0.27 mV, every row met (`make crossings`) |
+| ss_cold_high | powerup stopped with `Timestep too small` in a Q1 unit at 41.5 us | no change aimed at it; the second run (extracted core, wider switches) finished, so the cause is not proven | every row of the powerup bench met (`make crossings`) |
 | ss_cold_low_bcs | the detector's unit deck stopped with `Timestep too small` at its snap on the falling ramp | the deck drives `vbg` through 1 kohm and 10 pF, the output resistance and load of the reference | rise 0.732 V, fall 0.486 V (`signoff sim runs/crossings.toml vbg_detect --corner ss_cold_low_bcs`, after the `make crossings` run that the log holds) |
 | ff_hot_high_wcs | the latch deck printed a decision time of -3999 ns, because q_pos dips through 0.6 V before the first strobe | the measure searches from just before the second strobe | 1.08 ns (`signoff sim runs/crossings.toml latch --corner ff_hot_high_wcs`, after that run) |
 
