@@ -3,8 +3,9 @@ powerup bench: power-up, calibration by mirror swapping and the check phase, who
 .include ../spice/norcab.spice
 
 * xtrtol: ngspice drops trtol to 1 with xspice devices, which tripled the time points.
-* klu solved the drawn core's matrix in two thirds of the time of the default solver
-.options method=gear xtrtol=7 reltol=1e-5 abstol=1e-12 klu
+* klu took a third less time but stalled three of 66 calibration runs in an hbt
+* (doc/notes/powerup_runtime.md), so the default solver stays
+.options method=gear xtrtol=7 reltol=1e-5 abstol=1e-12
 
 * supplies: dvdd present from the start, avdd ramped 0 to vdd from 1 us to 11 us
 vavdd avdd_s 0 pwl(0 0 1u 0 11u {vdd})

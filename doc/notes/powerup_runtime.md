@@ -3,3 +3,16 @@
 The first powerup run at tt took about 10 minutes of CPU for 170 us. Without the logic the same analog circuit needs 2,000 time points for 15 us; with the logic it needed 11,900. ngspice lowers trtol to 1 when XSPICE devices are present. Setting `xtrtol=7` cut 15 us from 53 s to 35 s (7,100 points). Trapezoidal integration was 20% faster again but was not taken, because of its ringing on stiff nodes. Clock edges of 20 ns instead of 5 ns and a coarser tstep made no difference.
 
 Second round (hand runs of the tt deck to 30 us, 2026-12-25): without the clock the same 30 us took 20 s instead of 94 s, and with the clock's input buffer replaced by a wire 21 s, so about 60 time points at each clock edge in the kit's buffer cost most of the run. 1 ns clock edges instead of 5 ns saved 17%, a 100 ns largest step 3% more, the default vntol 12%. The deck now uses 1 ns edges, a 50 ns largest step, the default vntol and a clock that stops after 220 cycles (110 us, after done); a whole run at tt went from 5.2 to 3.8 minutes with the same figures (difference 0.1925 mV, code 15). In CI the 33 powerup runs share the 8 cores with the other benches.
+
+Third round (signoff sim powerup and drift at tt, 2026-12-25, wall time of the whole command, which includes signoff's own set-up of a few seconds):
+
+| change | powerup at tt | drift at tt | figures |
+|---|---|---|---|
+| `clk` and `rst_n` straight into the logic bridge with 8 fF each, first-cut core | 110 s (about 228 s before) | | code 15, 0.1926 mV, 72.308 us, 38.512 uA, 1.06454 V: the same to the last digit |
+| 16 and 128 HBT units, 12 and 45 rsil units | 151 s | 175 s | |
+| clock stopped after 180 cycles, run to 130 us; drift calibration to 95 us | | | |
+| drawn core extracted (750 wiring capacitors), KLU for the transient decks | 130 s with six other runs on the machine | | a 30 us piece of the deck took 32 s of CPU with KLU against 48 s with the default solver |
+
+KLU was taken back out of the powerup deck, and so out of the drift bench's calibration run, after the first CI run with it (2026-12-25, started 15:38 UTC): three of its 66 calibration transients stopped with `Timestep too small` in an HBT of the core (tt seed 7 in both benches at 66 us, and the nominal drift run at slow at 75 us). The same 66 runs with the default solver had all finished the hour before (signoff sim powerup and drift, 10 seeds at each corner). The start-up bench and the settling runs of the loop, noise and supply rejection benches keep KLU, and all of them finished in that CI run.
+
+With the drawn core each time point costs about 10 ms of CPU, and the clock edges still set most of the time points: 0 to 10 us of a powerup run, with the supply ramp and the clock only, takes about 1,850 of the 18,600 points. A 250 ns largest step, 10 ns clock edges or trtol changed the count of a 30 us piece by less than 10%.
