@@ -28,7 +28,7 @@ wrdata {name}.txt v(vbg)
 """
 
 
-def whole_circuit(folder):
+def whole_circuit(folder, step_ns=50):
     """The powerup deck with the top level and its logic written in, for a run outside the sign-off deck reader."""
     deck = (ROOT / "benches/powerup.sp").read_text().split("\n", 1)[1]
     top = (ROOT / "spice/norcab.spice").read_text()
@@ -40,7 +40,7 @@ def whole_circuit(folder):
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     top = top.replace(".include cal_ctrl.spice", f".include {stdcells}\n{logic}")
     deck = deck.replace(".include ../spice/norcab.spice", top)
-    deck, count = re.subn(r"(?im)^tran 50n 130u uic$", f"tran 50n {CALIBRATION_STOP_US}u uic", deck)
+    deck, count = re.subn(r"(?im)^tran 50n 130u uic$", f"tran {step_ns}n {CALIBRATION_STOP_US}u uic", deck)
     if count != 1:
         raise MeasureError("the powerup deck has no single tran line of 130 us to shorten")
     return re.sub(r"(?im)^\.end\s*$", "", deck)
@@ -53,7 +53,15 @@ def at_temperature(header, temp):
 def main():
     header, netlist, folder = spice.environment()
     calibrate = at_temperature(header, CALIBRATION_TEMP)
-    spice.run(folder, "calibrate", f"* calibration at {CALIBRATION_TEMP} C\n{calibrate}\n{netlist}\n{whole_circuit(folder)}", minutes=25)
+    try:
+        spice.run(folder, "calibrate", f"* calibration at {CALIBRATION_TEMP} C\n{calibrate}\n{netlist}\n{whole_circuit(folder)}", minutes=25)
+    except spice.SimulationError as error:
+        # ss at 27 C and 3.0 V stopped with a timestep too small in a q2 unit at 75 us in CI, nominal and
+        # two seeds, while the powerup deck ran; a second run with another largest step lands elsewhere
+        if "timestep too small" not in str(error).lower():
+            raise
+        print("calibration run stopped with a timestep too small; run again with a 40 ns largest step")
+        spice.run(folder, "calibrate", f"* calibration at {CALIBRATION_TEMP} C\n{calibrate}\n{netlist}\n{whole_circuit(folder, 40)}", minutes=25)
     data = waves.read_table(folder / "powerup.txt")
     time, half_rail = data["time"], float(os.environ.get("SIGNOFF_DVDD", "1.2")) / 2
     if np.interp(time[-1], time, data["v(done)"]) < half_rail:
