@@ -180,3 +180,8 @@ Later findings from simulation of the first cut are added at the end of the tabl
      - minor
      - The case starts with AVDD up and every bench net at its own level.
      - startup bench, case ``settled_off``, at every corner.
+   * - E3
+     - The drift bench's calibration run at ss, 27 C and 3.0 V stopped with a timestep too small in a Q2 unit, nominal and two seeds.
+     - serious
+     - Cause not found. The bench runs a stopped calibration once more with a 40 ns largest step.
+     - drift bench at every corner with its seeds; ``doc/notes/calibration_stall.md``.
