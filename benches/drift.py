@@ -18,6 +18,7 @@ CALIBRATION_TEMP = 27
 # done rises near 82 us; the run stops 13 us later, since the drift needs only the held code
 # and the settled output, and the rest of the powerup deck's 130 us costs CPU time
 CALIBRATION_STOP_US = 95
+CALIBRATION_STEPS_NS = (50, 40, 30)
 
 SWEEP = """.options method=gear reltol=1e-5
 .control
@@ -53,15 +54,16 @@ def at_temperature(header, temp):
 def main():
     header, netlist, folder = spice.environment()
     calibrate = at_temperature(header, CALIBRATION_TEMP)
-    try:
-        spice.run(folder, "calibrate", f"* calibration at {CALIBRATION_TEMP} C\n{calibrate}\n{netlist}\n{whole_circuit(folder)}", minutes=25)
-    except spice.SimulationError as error:
-        # ss at 27 C and 3.0 V stopped with a timestep too small in a q2 unit at 75 us in CI, nominal and
-        # two seeds, while the powerup deck ran; a second run with another largest step lands elsewhere
-        if "timestep too small" not in str(error).lower():
-            raise
-        print("calibration run stopped with a timestep too small; run again with a 40 ns largest step")
-        spice.run(folder, "calibrate", f"* calibration at {CALIBRATION_TEMP} C\n{calibrate}\n{netlist}\n{whole_circuit(folder, 40)}", minutes=25)
+    # ss at 27 C and 3.0 V stopped with a timestep too small at a logic edge for some seeds, while
+    # the powerup deck ran (doc/notes/calibration_stall.md); another largest step lands elsewhere
+    for step_ns in CALIBRATION_STEPS_NS:
+        try:
+            spice.run(folder, f"calibrate-{step_ns}ns", f"* calibration at {CALIBRATION_TEMP} C\n{calibrate}\n{netlist}\n{whole_circuit(folder, step_ns)}", minutes=25)
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step_ns == CALIBRATION_STEPS_NS[-1]:
+                raise
+            print(f"calibration run with a {step_ns} ns largest step stopped with a timestep too small; run again")
     data = waves.read_table(folder / "powerup.txt")
     time, half_rail = data["time"], float(os.environ.get("SIGNOFF_DVDD", "1.2")) / 2
     if np.interp(time[-1], time, data["v(done)"]) < half_rail:

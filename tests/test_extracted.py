@@ -18,7 +18,16 @@ Cw1 vss vss 1f
 def test_only_the_shorted_dummies_are_dropped():
     kept, count = drop_dummies(NETLIST)
     assert count == 2
-    assert kept.splitlines() == [line for line in NETLIST.splitlines() if not line.startswith(("X2", "X3"))]
+    assert [line.replace(" selft=0", "") for line in kept.splitlines()] == [
+        line for line in NETLIST.splitlines() if not line.startswith(("X2", "X3"))]
+
+
+def test_every_hbt_left_has_its_self_heating_off():
+    kept, _ = drop_dummies(NETLIST)
+    lines = kept.splitlines()
+    assert lines[1] == "X1 c1 vbg e1 vss npn13g2 nx=1 selft=0"
+    assert lines[2] == "X4 vbg vbg e vss npn13g2 nx=1 selft=0"
+    assert "selft" not in lines[3]
 
 
 def test_dropping_twice_drops_nothing_more():

@@ -4,4 +4,9 @@ Two CI runs of 2026-12-25 (started 15:38 and 16:07 UTC) stopped calibration tran
 
 The drift bench calibrates at 27 C, so its slow case (ss, worst-case passives, 3.0 V, 27 C) is a condition that no powerup run covers, and `signoff sim drift --corner slow` stopped at the same 75 us every time, also with the run extended to 130 us. The cause inside the HBT model is not found.
 
-Workaround: when the calibration run of the drift bench stops with a timestep too small, the bench runs it once more with a 40 ns largest step instead of 50 ns, and says so in its output. With it, the nominal slow case finished at 21.85 ppm/C, the figure of the runs before the swap switch change (signoff sim drift --corner slow --samples 5, 2026-12-25). A second stop still fails the run. The powerup deck is read by signoff and has no such retry; its 33 runs finished in the second CI run.
+Two workarounds, together:
+
+- The simulated copy of the extraction turns off the self-heating of every HBT (`selft=0`, `layout/extracted.py`), since the kit's notes name self-heating in stalls at low current and when cold. A unit dissipates under 1 uW, about 10 mK through the card's thermal resistance. With it off, seed 5 at slow finished, and the drift figures moved by at most 0.02 ppm/C (21.84 against 21.85 ppm/C nominal, 38.69 against 38.71 for seed 1).
+- When a calibration run of the drift bench stops with a timestep too small, the bench runs it again with a 40 ns and then a 30 ns largest step instead of 50 ns, and says so in its output; a stop in the last one fails the run. With self-heating off, the nominal case and seed 1 at slow still stopped once and finished with 40 ns (signoff sim drift --corner slow --samples 5, 2026-12-25: 21.84, 38.69, 14.48, 19.42, 16.66 and 16.26 ppm/C).
+
+The powerup deck is read by signoff and has no such retry; its 33 runs finished in the second CI run, with self-heating still on.
