@@ -183,5 +183,5 @@ Later findings from simulation of the first cut are added at the end of the tabl
    * - E3
      - The drift bench's calibration run at ss, 27 C and 3.0 V stopped with a timestep too small in a Q2 unit, nominal and two seeds.
      - serious
-     - Cause not found. The bench runs a stopped calibration once more with a 40 ns largest step.
+     - Cause not found. The simulated copy of the extraction turns the HBTs' self-heating off (about 10 mK at under 1 uW per unit), and the bench runs a stopped calibration again with a 40 ns, then a 30 ns largest step.
      - drift bench at every corner with its seeds; ``doc/notes/calibration_stall.md``.

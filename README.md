@@ -17,43 +17,115 @@ NORCAB is a self-calibrating Brokaw bandgap reference for the 12-bit ADC of a mi
 
 ## Results
 
-All figures below come from the schematic (every block as transistors with junction areas and estimated wire loads; no block is drawn yet), in the CI run of 2026-12-25 from a clean clone (`signoff run signoff/norcab.toml`, started 09:20 UTC). The corners are the locked ones: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, worst-case resistors, capacitors and HBTs) and fast (ff, 3.6 V, 105 C, best case); DVDD 1.2, 1.08 and 1.32 V.
+The figures below come from the CI run of 2026-12-25 from a clean clone (`.ci/run`, started 16:45 UTC), unless a line names another run. In every bench the core is the drawn layout, extracted by signoff with capacitance only (`build/extracted/core_sim.spice`), and the other blocks are schematics with junction areas and estimated wire loads. The corners are the locked ones: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, worst-case resistors, capacitors and HBTs) and fast (ff, 3.6 V, 105 C, best case), with DVDD at 1.2, 1.08 and 1.32 V.
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| state difference after calibration (powerup) | at most 1 mV | 0.193 mV | 0.152 mV | 0.242 mV | met |
-| the same, 10 mismatch seeds per corner | at most 1 mV | 0.063 to 0.402 mV | 0.106 to 0.416 mV | 0.004 to 0.556 mV | met |
-| output after calibration, typical (powerup) | 1.0 to 1.15 V | 1.0645 V | | | met |
-| output after calibration, every corner | 0.95 to 1.2 V | 1.0645 V | 1.0667 V | 1.0596 V | met |
-| calibration done and output within 0.1% after the 10 us ramp | at most 100 us | 72.3 us | 73.0 us | 70.5 us | met |
-| supply current, both supplies, after calibration | at most 80 uA at tt | 38.5 uA | | | met |
-| drift, box method, -40 to 105 C, code from 27 C | at most 80 ppm/C | 13.9 ppm/C | 16.7 ppm/C | 17.5 ppm/C | met |
-| drift at tt (stretch) | at most 30 ppm/C | 13.9 ppm/C | | | met |
-| output noise at 10 kHz (.noise) | at most 200 nV/rtHz | 98.4 | 81.7 | 115.5 | met on the schematic; the row asks for the extracted core |
-| supply rejection at 1 kHz | at least 50 dB | 57.2 dB | 57.3 dB | 57.5 dB | met on the schematic; the row asks for the extracted core |
-| loop phase margin, both states, codes 0, 16, 31 | at least 45 deg | 67.4 deg | 74.4 deg | 59.0 deg | met |
-| preamplifier phase margin in auto-zero | at least 45 deg | 87.4 deg | 87.7 deg | 87.3 deg | met |
-| start-up time, 10 us and 1 ms ramps, AVDD first, settled off state | at most 20 us | 8.7 us | 14.5 us | 3.7 us | met |
-| current left in the start-up injectors | at most 10 nA | 6e-7 nA | 8e-11 nA | 4e-4 nA | met |
-| Verilog-A model against transistors | at most 1 mV | | | | not built (pending) |
-| logic bench, reset test, OpenROAD flow | | | | | not built as sign-off benches (pending) |
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| state_difference after calibration (powerup) | at most 1 mV | 0.2178 | 0.1726 | 0.2621 |
+| output, typical | 1.0 to 1.15 V | 1.066 |  |  |
+| output, every corner | 0.95 to 1.2 V | 1.066 | 1.068 | 1.061 |
+| calibration done and output within 0.1% after the ramp (us) | at most 100 us | 72.71 | 74.49 | 70.76 |
+| supply current, both supplies, after calibration (uA) | at most 80 uA at tt | 38.13 |  |  |
+| drift, box method, -40 to 105 C (ppm/C) | at most 80 ppm/C | 13.67 | 21.84 | 21.37 |
+| drift at tt (stretch) | at most 30 ppm/C | 13.67 |  |  |
+| output noise at 10 kHz (nV/rtHz), .noise | at most 200 | 112 | 92.79 | 132 |
+| supply rejection at 1 kHz (dB) | at least 50 dB | 55.97 | 56.04 | 56.23 |
+| loop phase margin (deg) | at least 45 deg | 62.64 | 69.85 | 55.96 |
+| preamplifier phase margin in auto-zero (deg) | at least 45 deg | 87.44 | 87.65 | 87.33 |
+| start-up time (us) | at most 20 us | 7.915 | 12.6 | 4.745 |
+| current left in the start-up injectors (nA) | at most 10 nA | 6.0e-07 | 8.5e-11 | 4.3e-04 |
+| Verilog-A model against transistors | at most 1 mV | not built | | |
+
+The model, the logic bench and reset test, and the OpenROAD flow are not built yet; their locked rows are listed in `signoff/pending`.
+
+| mismatch row, 10 seeds at each corner | limit | tt | slow | fast |
+|---|---|---|---|---|
+| state difference (mV) | at most 1 mV | 0.0884 to 0.488 (10) | 0.0784 to 0.467 (10) | 0.0228 to 0.59 (10) |
+| drift (ppm/C) | at most 80 ppm/C | 13.6 to 28.5 (10) | 13.6 to 38.7 (10) | 15.3 to 38 (10) |
+| draw agreement (mV, own row) | at most 0.2 mV | 0.0067 to 0.011 (10) | 0.0012 to 0.0145 (10) | 0.0115 to 0.0126 (10) |
+
+`noise_core` (the noise row with the core alone drawn, `signoff/core.toml`): 112.2, 92.8 and 131.6 nV/rtHz at tt, slow and fast, at most 200, met on the extracted core. `signoff run signoff/core.toml` ends with SIGNOFF PASS.
 
 Rows of the project's own, from the design review:
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| highest output during start-up (vbg_overshoot) | at most 1.35 V | 1.336 V | 1.326 V | 1.298 V | met |
-| highest collector, startup bench | at most 1.45 V | 1.439 V | 1.392 V | 1.429 V | met |
-| highest collector, powerup run | at most 1.45 V | 1.443 V | 1.395 V | 1.435 V | met |
-| output movement before the first trial (msb_drift) | at most 0.05 mV | 0.004 mV | 0.004 mV | 0.003 mV | met |
-| hold time constant of the auto-zero difference | at least 100 us | 4984 us | 69250 us | 772 us | met |
-| noise in one decision, estimate from .noise | at most 50 uV | 58.1 uV | 47.6 uV | 69.6 uV | missed at tt and fast (pending) |
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| highest output during start-up (V) | at most 1.35 V | 1.319 | 1.301 | 1.266 |
+| highest collector, startup bench (V) | at most 1.45 V | 1.411 | 1.356 | 1.383 |
+| highest collector, powerup run (V) | at most 1.45 V | 1.416 | 1.356 | 1.388 |
+| output movement before the first trial (mV) | at most 0.05 mV | 0.0038 | 0.0043 | 0.0032 |
+| hold time constant of the auto-zero difference (us) | at least 100 us | 4984 | 69250 | 772 |
+| noise in one decision, estimate from .noise (uV) | at most 50 uV | 66.86 | 54.25 | 80.26 |
+| saturation margin (mV) | at least 50 mV | 140 | 116 | 136 |
+| swap switch drop (mV) | at most 30 mV | 13.9 | 17.4 | 13.4 |
 
-The 1 ms supply ramp with DVDD first is too long for CI; `make long` ran it at tt on the schematic (`runs/long.log`): with `rst_n` released at AVDD = 3.0 V the code is 15 and the states differ by 0.193 mV.
+`decision_noise` is missed at every corner and listed in `signoff/pending` (doc/notes/decision_noise.md).
+
+The 1 ms supply ramp with DVDD first is too long for CI; `make long` ran it at tt on the schematic of the first cut (`runs/long.log`): with `rst_n` released at AVDD = 3.0 V the code is 15 and the states differ by 0.193 mV. It has not been run on the present core.
+
+### Mismatch seeds
+
+Every seed of the mismatch runs (`scripts/seeds.py` on the CI run): the state difference at the first trial, code 16 with the half unit off, and after calibration, the final code, the drift over -40 to 105 C with that code held, and the output at 27 C.
+
+| corner | seed | difference before (mV) | difference after (mV) | code | drift (ppm/C) | vbg at 27 C (V) |
+|---|---|---|---|---|---|---|
+| tt | nominal | 0.004 | 0.218 | 15 | 13.7 | 1.0665 |
+| tt | 1 | 0.658 | 0.406 | 13 | 26.6 | 1.0732 |
+| tt | 2 | 0.516 | 0.149 | 14 | 25.7 | 1.0602 |
+| tt | 3 | 2.071 | 0.329 | 10 | 15.5 | 1.0651 |
+| tt | 4 | 0.284 | 0.417 | 14 | 28.5 | 1.0594 |
+| tt | 5 | 0.792 | 0.143 | 17 | 18.8 | 1.0637 |
+| tt | 6 | 0.165 | 0.488 | 14 | 22.3 | 1.0622 |
+| tt | 7 | 2.067 | 0.355 | 10 | 25.5 | 1.0725 |
+| tt | 8 | 2.177 | 0.088 | 20 | 18.5 | 1.0700 |
+| tt | 9 | 1.402 | 0.167 | 12 | 13.6 | 1.0664 |
+| tt | 10 | 0.455 | 0.210 | 16 | 19.3 | 1.0700 |
+| slow | nominal | 0.003 | 0.173 | 15 | 21.8 | 1.0710 |
+| slow | 1 | 0.546 | 0.284 | 13 | 38.7 | 1.0777 |
+| slow | 2 | 0.474 | 0.417 | 13 | 14.5 | 1.0648 |
+| slow | 3 | 1.803 | 0.416 | 9 | 19.4 | 1.0696 |
+| slow | 4 | 0.149 | 0.406 | 14 | 16.7 | 1.0640 |
+| slow | 5 | 0.681 | 0.174 | 17 | 16.3 | 1.0683 |
+| slow | 6 | 0.124 | 0.392 | 14 | 13.6 | 1.0667 |
+| slow | 7 | 1.792 | 0.467 | 9 | 37.3 | 1.0770 |
+| slow | 8 | 2.101 | 0.078 | 21 | 28.5 | 1.0746 |
+| slow | 9 | 1.267 | 0.321 | 11 | 22.2 | 1.0709 |
+| slow | 10 | 0.494 | 0.299 | 16 | 29.6 | 1.0746 |
+| fast | nominal | 0.006 | 0.262 | 15 | 21.4 | 1.0642 |
+| fast | 1 | 0.778 | 0.023 | 14 | 21.3 | 1.0710 |
+| fast | 2 | 0.543 | 0.279 | 15 | 34.9 | 1.0580 |
+| fast | 3 | 2.322 | 0.126 | 11 | 23.5 | 1.0629 |
+| fast | 4 | 0.461 | 0.402 | 14 | 38.0 | 1.0572 |
+| fast | 5 | 0.898 | 0.077 | 17 | 27.3 | 1.0615 |
+| fast | 6 | 0.213 | 0.590 | 14 | 31.6 | 1.0599 |
+| fast | 7 | 2.330 | 0.114 | 11 | 20.4 | 1.0703 |
+| fast | 8 | 2.142 | 0.122 | 19 | 16.1 | 1.0679 |
+| fast | 9 | 1.504 | 0.441 | 12 | 21.2 | 1.0642 |
+| fast | 10 | 0.366 | 0.056 | 16 | 15.3 | 1.0678 |
+
+| corner | vbg at 27 C, mean of 10 seeds (V) | sigma (mV) | largest drift of 10 seeds (ppm/C) |
+|---|---|---|---|
+| tt | 1.0663 | 4.98 | 28.5 |
+| slow | 1.0708 | 4.98 | 38.7 |
+| fast | 1.0641 | 5.00 | 38.0 |
+
+The spread of `vbg` at 27 C over ten seeds at tt is 4.98 mV sigma around 1.0663 V on the extracted core (CI run) and 5.47 mV sigma around 1.0690 V on the schematic (`signoff sim signoff/norcab.toml drift --corner tt --samples 10 --schematic`, 2026-12-25, largest drift 38.7 ppm/C). The two views draw their mismatch in a different order of instances, so their seeds do not pair up. The extracted netlist keeps one instance per unit HBT and rsil unit, 144 and 57, so each keeps its own draw.
+
+![state difference before the search and after calibration](doc/difference.png)
+
+![output against temperature with the code held, nominal and ten seeds](doc/drift.png)
 
 ![power-up and calibration at tt](doc/powerup_tt.png)
 
-![output against temperature with the code held](doc/drift.png)
+### Core layout
+
+`layout/core.py` draws the core in 267.1 by 121.8 um (32,534 um^2 by signoff's count). The HBT array holds Q2's 16 units in its two middle columns and Q1's 128 units in eight columns on either side, inside a ring of 56 dummies. R1 and R2 are 12 and 45 rsil units spread over one row with two dummies at each end, and the PMOS row places Ma and Mb as ABBA with their cascodes next to them. The kit's KLayout deck finds no DRC error, LVS matches, and `layout/rules.py` finds no LU.b or wide-metal spacing violation (CI run). The planted layout fault (`tests/faults/layout_short.patch`) is caught by LVS.
+
+![core layout](doc/core_layout.png)
+
+### Crossings
+
+`make crossings` ran the shortest benches at four crossings of the ranges on the extracted core (`runs/crossings.log`, 2026-12-25, started 15:01 UTC, before the HBT self-heating was turned off in the simulated extraction). Every row of those benches is met except `decision_noise`, which is missed at three of the four crossings as at the locked corners. Two unit decks were mended after that run, and the swap switch size after an earlier one (doc/notes/crossings.md).
 
 ## Interface
 
@@ -72,35 +144,46 @@ The 1 ms supply ramp with DVDD first is too long for CI; `make long` ran it at t
 
 The calibration waits for `rdy` (vbg above 0.73 to 0.85 V), then 40 cycles, then searches the five bits MSB first. Each bit is tried with the preamplifier in auto-zero in state A, then the mirror swaps to state B and the latch decides. After the search the half unit is switched on, the final code is held 6 cycles in A and 6 in B (the check phase the powerup bench reads), and `done` rises about 82 us after the end of a 10 us supply ramp.
 
-The HBT mismatch of the kit gives vbg itself a spread of roughly 13 mV sigma, mostly PTAT. The mirror swap does not see it, and no row covers it.
+The kit's HBT and resistor mismatch gives `vbg` a spread of about 5 mV sigma at 27 C, mostly PTAT, which the mirror swap does not see. Q2 has 16 unit npn13G2 instances and Q1 has 128, and R1 and R2 are strings of 12 and 45 rsil units, each its own instance, so that this tilt stays near 3 mV per sigma over the temperature range (doc/notes/hbt_array.md). The row `drift_mismatch` holds the drift of ten seeds at every corner.
 
 ## Building and testing
 
 Two commands do all the set-up on a fresh machine with the IHP SG13G2 kit in `$PDK_ROOT`:
 
 - `make sim` builds the logic and runs the main job, the power-up and calibration at the typical corner, printing the final code, the output, the state difference and the time to `done`.
-- `make test` runs the unit tests (pytest) and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
+- `make test` runs the unit tests (pytest), draws and extracts the core (`make layout`), measures the rule script's two kit rules on it (`make rules`), runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
-`make long` runs what is too long for CI, the 1 ms supply ramps with DVDD first (`runs/long.toml`, about 35 minutes at tt), and records the result, failures too, in `runs/long.log`. `python3 scripts/plots.py` draws the datasheet plots in `doc/` from the waveforms of the last `signoff run`.
+`make layout` draws the core with `layout/core.py` into `build/gds/core.gds`, building the kit's MOS PCells under KLayout on the way, extracts it with `signoff extract` and writes the copy that every bench simulates (`build/extracted/core_sim.spice`, signoff's extraction without the shorted dummy devices and with the HBTs' self-heating off, see `doc/notes/extracted_dummies.md` and `doc/notes/calibration_stall.md`). `make rules` runs `layout/rules.py` on the core for LU.b and the wide-metal spacing rules.
 
-`.ci/run` installs the Python packages (pytest, numpy, scipy, matplotlib and gdstk from PyPI) and calls `make test`. It fails on SIGNOFF FAIL or SIGNOFF ERROR.
+Runs too long for CI are make targets whose record, failures too, is committed:
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 and the kit. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+- `make long` runs the 1 ms supply ramps with DVDD first (`runs/long.toml`, about 35 minutes at tt) into `runs/long.log`.
+- `make crossings` runs each block's shortest bench at four crossings of the ranges (`runs/crossings.toml`) into `runs/crossings.log`.
 
-The last CI run of 2026-12-25 (started 10:25 UTC from a clean clone of the sources described here, empty HOME, 8 cores) took 27 minutes 49 seconds from start to end, of which `make test` took 1667 s and `signoff run` 1614 s; its last line was SIGNOFF OPEN, with the same figures to the last digit as the run of 09:20 UTC that the tables above quote (29 minutes 3 seconds). The margin on the 30-minute aim is thin: the 33 powerup runs (three corners and ten mismatch seeds at each) take 4 to 6 minutes each under full load, and a run with the benches listed in another order took 31.2 minutes.
+`python3 scripts/plots.py SPEC` draws the datasheet plots in `doc/` from the waveforms of a `signoff run`, and `python3 scripts/seeds.py SPEC` prints the table of seeds below. `make layout_plot` draws `doc/core_layout.png`.
+
+`.ci/run` installs the Python packages (pytest, numpy, scipy, matplotlib and gdstk from PyPI), calls `make test` and prints its wall time and the CPU time of everything it ran. It fails on SIGNOFF FAIL or SIGNOFF ERROR.
+
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, KLayout with its Python module (`$PYTHON_EXE`), Magic and netgen for signoff's extraction, and the kit. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+
+### Run time of CI
+
+The CI run that the tables quote (2026-12-25, started 16:45 UTC from a clean clone, empty HOME, 8 cores) took 31 minutes 8 seconds from start to end, of which `make test` took 1867 s. Its last lines were SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/norcab.toml`. The CPU time of everything it ran was 226.2 minutes (user and system, from `times` in `.ci/run`), so a machine of 2 cores would need at least 113 minutes. Both miss their aims: the wall time is 68 s over 30 minutes, and the CPU sum is 26 minutes over 200 (113 instead of 100 minutes on 2 cores). The 66 calibration transients of the powerup and drift benches take most of it (85 and 100 minutes of CPU when their seeds were run alone with `signoff sim` on the same day), and four drift runs at the slow corner ran their calibration twice (doc/notes/calibration_stall.md). The miss is listed in `signoff/pending`.
 
 ## Layout of the sources
 
 | path | contents |
 |---|---|
-| `spice/` | one hand-written subcircuit per block, and the top level `norcab.spice` with the logic link `cal_ctrl.spice` |
+| `spice/` | one hand-written subcircuit per block (the unit HBTs and rsil units of `core.spice` are typed out by `scripts/core_array.py`), and the top level `norcab.spice` with the logic link `cal_ctrl.spice` |
 | `rtl/cal_ctrl.sv` | calibration logic |
-| `benches/` | sign-off benches (plain decks and command benches) and hand-run unit decks in `benches/unit/` |
-| `norcab/` | measurement code (loop gain, box drift, settling, averaging), ngspice runs for command benches, the static reference fixture |
+| `layout/` | `core.py` (the core drawn with gdstk), `rules.py` (LU.b and wide-metal spacing), `extracted.py` (the simulated copy of the extraction), `plot.py`, and `extract.toml` for `signoff extract` |
+| `benches/` | sign-off benches (plain decks and command benches), hand-run unit decks and their copies for the crossings in `benches/unit/` |
+| `norcab/` | measurement code (loop gain, box drift, settling, averaging, saturation margin), ngspice runs and device look-up for command benches, the static reference fixture |
 | `scripts/gmid.py` | gm/ID tables of the kit's hv and lv MOS, written to `sizing/` (generated files) |
-| `scripts/core_ratio.py` | R2/R1 study on the full HBT model |
-| `scripts/plots.py` | datasheet plots (`doc/powerup_tt.png`, `doc/drift.png`) from a signoff run's waveforms |
-| `runs/` | configuration and record of the long runs (`make long`) |
-| `signoff/` | sign-off configuration, the copied lock, the pending list |
-| `tests/` | unit tests; inputs written for them in `tests/cases/` |
-| `doc/` | design review table and design notes |
+| `scripts/core_ratio.py` | R2/R1 study on the full HBT model at the final array, written to `doc/core_ratio_table.md` |
+| `scripts/plots.py`, `scripts/seeds.py` | datasheet plots and the table of seeds from a signoff run |
+| `runs/` | configurations and records of the runs outside CI (`make long`, `make crossings`) |
+| `signoff/` | sign-off configurations (`norcab.toml`, `core.toml`), the copied lock, the pending list |
+| `mk/` | make rules of the logic, the layout and the crossings |
+| `tests/` | unit tests; inputs written for them in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design review table, design notes and plots |
