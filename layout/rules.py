@@ -149,8 +149,8 @@ def spacing(shapes):
         source = gdstk.boolean(metal, layer(shapes, "IND"), "not") if name == "TopMetal2" else metal
 
         # M1.e, M1.f, Mn.e, Mn.f and TM2.bR: wide is what survives an opening by half the width, spaced
-        # against all of the layer; the kit's deck misses the gap between two wide lines (IHP-Open-PDK
-        # issue 1222), this check does not
+        # against all of the layer; on a test layout the kit's deck missed the gap between two wide
+        # lines side by side, which this check flags
         for rule, width, run, space in checks:
             wide = gdstk.offset(gdstk.offset(source, -width / 2, use_union=True), width / 2, use_union=True)
             for x, y, gap, overlap in facing(edges(wide), lines, space, run):
