@@ -21,7 +21,7 @@ def shorted(words):
     return len(nets) >= 2 and len(set(nets)) == 1
 
 
-def drop_dummies(text):
+def simulation_copy(text):
     """The netlist without the instances whose terminals are all one net, and how many were dropped.
 
     Every npn13G2 left gets selft=0.
@@ -42,7 +42,7 @@ def main(source, target):
     text = Path(source).read_text()
     if not re.search(r"^\.subckt\s+core\s", text, re.I | re.M):
         sys.exit(f"{source} holds no subcircuit core")
-    kept, count = drop_dummies(text)
+    kept, count = simulation_copy(text)
     if count == 0:
         sys.exit(f"{source} holds no shorted dummy")
     Path(target).write_text(f"* written by layout/extracted.py from {source}: {count} shorted dummies dropped, hbt self-heating off\n" + kept)

@@ -8,7 +8,7 @@ layout: build/gds/core.gds build/extracted/core_sim.spice
 build/gds/core.gds: layout/core.py
 	$(PYTHON) layout/core.py
 
-# signoff's own extraction, with the shorted dummy hbts' self-heating off for simulation
+# signoff's own extraction, for simulation without the shorted dummies and with hbt self-heating off
 build/extracted/core_sim.spice: build/gds/core.gds spice/core.spice layout/extracted.py
 	$(SIGNOFF) extract layout/extract.toml core
 	$(PYTHON) layout/extracted.py build/extracted/core.spice $@
