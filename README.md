@@ -168,7 +168,7 @@ The project needs `signoff`, the sign-off command installed on these machines, t
 
 ### Run time of CI
 
-The CI run that the tables quote (2026-12-25, started 16:45 UTC from a clean clone, empty HOME, 8 cores) took 31 minutes 8 seconds from start to end, of which `make test` took 1867 s. Its last lines were SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/norcab.toml`. The CPU time of everything it ran was 226.2 minutes (user and system, from `times` in `.ci/run`), so a machine of 2 cores would need at least 113 minutes. Both miss their aims: the wall time is 68 s over 30 minutes, and the CPU sum is 26 minutes over 200 (113 instead of 100 minutes on 2 cores). The 66 calibration transients of the powerup and drift benches take most of it (85 and 100 minutes of CPU when their seeds were run alone with `signoff sim` on the same day), and four drift runs at the slow corner ran their calibration twice (doc/notes/calibration_stall.md). The miss is listed in `signoff/pending`.
+The CI run that the tables quote (2026-12-25, started 16:45 UTC from a clean clone, empty HOME, 8 cores) took 31 minutes 8 seconds from start to end, of which `make test` took 1867 s. Its last lines were SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/norcab.toml`. The CPU time of everything it ran was 226.2 minutes (user and system, from `times` in `.ci/run`), so a machine of 2 cores would need at least 113 minutes. Both miss their aims: the wall time is 68 s over 30 minutes, and the CPU sum is 26 minutes over 200 (113 instead of 100 minutes on 2 cores). The 66 calibration transients of the powerup and drift benches take most of it (85 and 100 minutes of CPU when their seeds were run alone with `signoff sim` on the same day), and four drift runs at the slow corner ran their calibration twice (doc/notes/calibration_stall.md). A second clean-clone run of the same sources less two comment and naming changes (started 17:19 UTC) gave the same figures in 29 minutes 22 seconds with 211 minutes of CPU, still over 200. The miss is listed in `signoff/pending`.
 
 ## Layout of the sources
 
