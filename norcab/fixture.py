@@ -17,10 +17,10 @@ def levels(state, code, half=True):
     return "\n".join(lines)
 
 
-def reference(state, code, x_core="x", x_driver="x", supply="vavdd avdd 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})"):
+def reference(state, code, x_core="x", x_driver="x", supply="vavdd avdd 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})", half=True):
     """The analog blocks as they sit in norcab, with the preamplifier input and the 10 pF load."""
     return f"""{supply}
-{levels(state, code)}
+{levels(state, code, half)}
 vpre pre_en 0 dc 0
 vpreb pre_enb 0 dc {{vdd}}
 xcore avdd 0 vbg {x_core} g da db vcp vcn swap swapb core

@@ -1,33 +1,61 @@
-import re
-import shutil
+import importlib.util
+import os
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "tests" / "logic" / "cal_ctrl_tb.sv"
-RTL = ROOT / "rtl" / "cal_ctrl.sv"
+SCRIPT = ROOT / "benches" / "logic.py"
+
+spec = importlib.util.spec_from_file_location("logic_bench", SCRIPT)
+logic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic)
 
 
-def figures(text):
-    return {name: float(value)
-            for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.MULTILINE)}
+def run_bench(folder, path=None):
+    env = os.environ | {"SIGNOFF_DIR": str(folder)}
+    if path is not None:
+        env["PATH"] = path
+    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+                          timeout=600, cwd=ROOT, env=env)
 
 
 def test_logic_bench(tmp_path):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not installed")
+    run = run_bench(tmp_path)
+    assert run.returncode == 0, run.stderr[-4000:]
+    assert logic.read_count(run.stdout, "failures") == 0, run.stdout[-4000:]
+    assert logic.read_count(run.stdout, "unknown_outputs") == 0, run.stdout[-4000:]
+    assert logic.read_figure(run.stdout, "max_residual_lsb") <= 0.5
 
-    image = tmp_path / "cal_ctrl_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "cal_ctrl_tb", "-o", str(image),
-                    str(BENCH), str(RTL)], check=True, timeout=60)
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                         check=True, timeout=60, cwd=tmp_path)
 
-    result = figures(run.stdout)
-    assert "failures" in result and "unknown_outputs" in result, run.stdout[-2000:]
-    assert result["failures"] == 0, run.stdout[-4000:]
-    assert result["unknown_outputs"] == 0, run.stdout[-4000:]
-    assert result["max_residual_lsb"] <= 0.5
+def test_logic_bench_fails_without_its_tools(tmp_path):
+    run = run_bench(tmp_path, path=str(tmp_path))
+    assert run.returncode != 0
+    assert "failures" not in run.stdout
+
+
+def test_figures_of_a_known_output():
+    text = ("FAIL at 2500 ns: mismatch 1.00, rdy at 3, tail: 1 unknown outputs\n"
+            "max_residual_lsb = 0.375\n"
+            "failures = 12\n"
+            "unknown_outputs = 0\n")
+    assert logic.read_figure(text, "max_residual_lsb") == 0.375
+    assert logic.read_count(text, "failures") == 12
+    assert logic.read_count(text, "unknown_outputs") == 0
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "failures = \n",
+    "failures = x\n",
+    "failures = nan\n",
+    "failures = 2.5\n",
+    "failures = -1\n",
+    "failures = 0\nfailures = 0\n",
+    "max_failures = 0\n",
+])
+def test_figures_reject_garbled_output(text):
+    with pytest.raises(logic.BenchError):
+        logic.read_count(text, "failures")

@@ -12,6 +12,18 @@ module cal_ctrl_tb;
     localparam int DONE_START = CHECK_START + 3 * CHECK;
     localparam int MAX_MESSAGES = 30;
 
+    // core parameters, typical, at 27 C
+    localparam real GAIN = 3.75;
+    localparam real RATIO = 8.0;
+    localparam real LSB = 5e-4;
+    localparam real BALANCE = 16.0;
+    localparam real VBE0 = 0.66;
+    localparam real VG = 1.16;
+    localparam real XTI = 3.0;
+    localparam real TNOM = 300.15;
+    localparam real TEMP = 300.15;
+    localparam real VT = 1.380649e-23 * TEMP / 1.602176634e-19;
+
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic rdy = 1'b0;
@@ -20,9 +32,12 @@ module cal_ctrl_tb;
     logic half, swap, az, strobe, pre_en, done, error;
 
     int failures = 0;
-    int unknown_outputs = 0;
     int messages = 0;
+    int calibrations = 0;
+    int rail_low = 0;
+    int rail_high = 0;
     real max_residual = 0.0;
+    real lsb_difference = 0.0;
 
     cal_ctrl dut (
         .clk(clk), .rst_n(rst_n), .rdy(rdy), .cmp(cmp),
@@ -32,33 +47,46 @@ module cal_ctrl_tb;
 
     always #(CLOCK_PERIOD / 2) clk = ~clk;
 
-    // core and comparator model
-    // mismatch is the excess current of side a in LSB, so the ideal code is
-    // 16 - mismatch. The state difference vbg(B) - vbg(A) equals the net
-    // side a excess, and the latch gives 1 when vbg(B) < vbg(A).
+    // core model
+    // units counts the DAC units on side a, half unit included; mismatch is
+    // the excess current of side a in LSB, so the ideal code is 16 - mismatch
     real mismatch = 0.0;
     real held = 0.0;
 
-    function automatic real side_excess();
-        return mismatch + $itor(trim) + (half ? 0.5 : 0.0) - 16.0;
+    function automatic real core_vbg(input real units, input logic state_b, input real mismatch_lsb);
+        real side_a, side_b, k, dv, vbe2;
+        side_a = 1.0 + LSB * mismatch_lsb + LSB * units;
+        side_b = 1.0 + LSB * BALANCE;
+        k = state_b ? side_b / side_a : side_a / side_b;
+        dv = VT * $ln(RATIO / k);
+        vbe2 = VG - (VG - VBE0) * TEMP / TNOM - XTI * VT * $ln(TEMP / TNOM)
+               + VT * $ln(($ln(RATIO / k) / k) / $ln(RATIO));
+        return vbe2 + GAIN * dv * (1.0 + 1.0 / k);
     endfunction
 
-    function automatic real vbg_level();
-        return swap ? side_excess() / 2.0 : -side_excess() / 2.0;
+    function automatic real units_on();
+        return $itor(trim) + (half === 1'b1 ? 0.5 : 0.0);
     endfunction
 
-    always @(negedge az) held = vbg_level();
+    function automatic real vbg_now();
+        return core_vbg(units_on(), swap, mismatch);
+    endfunction
+
+    // comparator model
+    // the preamplifier holds vbg(A) when az falls; the latch resolves a
+    // little after strobe rises and gives 1 when vbg(B) is below the held level
+    always @(negedge az) held = vbg_now();
 
     always @(posedge strobe) begin
         #20;
-        cmp = vbg_level() < held;
+        cmp = vbg_now() < held;
     end
 
     // checking helpers
     task automatic fail(input string what);
         failures++;
         if (messages < MAX_MESSAGES)
-            $display("FAIL at %0t ns: %s", $time, what);
+            $display("FAIL at %0t: %s", $time, what);
         messages++;
     endtask
 
@@ -79,7 +107,6 @@ module cal_ctrl_tb;
                                   input logic exp_pre_en, input logic exp_done);
         int unknown;
         unknown = unknown_bits();
-        unknown_outputs += unknown;
         if (unknown != 0)
             fail($sformatf("%s: %0d unknown outputs", phase, unknown));
         else if (trim !== code || half !== exp_half || swap !== exp_swap || az !== exp_az
@@ -96,33 +123,37 @@ module cal_ctrl_tb;
     endtask
 
     // reset is asserted between clock edges and checked before the next one,
-    // which shows that the assertion is asynchronous.
-    task automatic apply_reset(input logic rdy_during_reset);
+    // which shows that the assertion is asynchronous
+    task automatic apply_reset(input string phase, input logic rdy_during_reset);
         @(negedge clk);
         #37;
         rst_n = 1'b0;
         rdy = rdy_during_reset;
         #5;
-        expect_reset_state("reset asserted");
+        expect_reset_state(phase);
         repeat (3) @(negedge clk);
         #11;
         rst_n = 1'b1;
     endtask
 
-    // reference search
-    function automatic int expected_code(input real mismatch_lsb);
-        int code;
-        code = 0;
-        for (int k = 4; k >= 0; k--)
-            if ($itor(code | (1 << k)) + mismatch_lsb - 16.0 < 0.0)
-                code = code | (1 << k);
+    // reference search on the model
+    function automatic logic [4:0] expected_code(input real mismatch_lsb);
+        logic [4:0] code;
+        logic [4:0] trial;
+        code = 5'd0;
+        for (int k = 4; k >= 0; k--) begin
+            trial = code | (5'd1 << k);
+            if (core_vbg($itor(trial), 1'b1, mismatch_lsb) < core_vbg($itor(trial), 1'b0, mismatch_lsb))
+                code = trial;
+        end
         return code;
     endfunction
 
-    // one calibration. rdy rises at rdy_cycle falling edges after reset
-    // release, or is already high during reset when rdy_cycle is negative.
+    // one calibration from the release of a reset. rdy rises at rdy_cycle
+    // falling edges after the release, or is already high when rdy_cycle is
+    // negative
     task automatic calibrate(input real mismatch_lsb, input int rdy_cycle,
-                             input logic check_residual);
+                             input logic check_residual, output logic [4:0] final_code);
         int cycle;
         int start;
         int n;
@@ -130,16 +161,19 @@ module cal_ctrl_tb;
         int phase;
         logic [4:0] decided;
         logic [4:0] trial;
-        logic [4:0] final_code;
+        logic [4:0] reference;
         logic error_expected;
         logic timed_out;
         logic [CHECK*3-1:0] check_states;
         real residual;
+        real vbg_a;
+        real vbg_b;
+        real difference;
         string name;
 
         mismatch = mismatch_lsb;
         name = $sformatf("mismatch %0.2f, rdy at %0d", mismatch_lsb, rdy_cycle);
-        apply_reset(rdy_cycle < 0);
+        calibrations++;
 
         // wait for rdy
         cycle = 0;
@@ -175,6 +209,9 @@ module cal_ctrl_tb;
 
         // sequence, one check per cycle
         decided = 5'd0;
+        vbg_a = 0.0;
+        vbg_b = 0.0;
+        residual = 0.0;
         for (n = 0; n < DONE_START + 4; n++) begin
             if (n > 0)
                 @(negedge clk);
@@ -210,6 +247,12 @@ module cal_ctrl_tb;
                 expect_outputs({name, ", check"}, decided, 1'b1,
                                (n - CHECK_START >= CHECK && n - CHECK_START < 2 * CHECK),
                                1'b1, 1'b0, 1'b1, 1'b0);
+                if (n == CHECK_START + CHECK - 1)
+                    vbg_a = vbg_now();
+                if (n == CHECK_START + 2 * CHECK - 1) begin
+                    vbg_b = vbg_now();
+                    residual = mismatch + units_on() - BALANCE;
+                end
             end else begin
                 expect_outputs({name, ", done"}, decided, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1);
             end
@@ -221,13 +264,24 @@ module cal_ctrl_tb;
 
         // result
         final_code = trim;
-        if (final_code !== 5'(expected_code(mismatch_lsb)))
-            fail($sformatf("%s: final code %0d, expected %0d", name, final_code,
-                           expected_code(mismatch_lsb)));
+        reference = expected_code(mismatch_lsb);
+        if (final_code !== reference)
+            fail($sformatf("%s: final code %0d, expected %0d", name, final_code, reference));
         error_expected = timed_out || rdy_cycle > TIMEOUT || final_code == 5'd0 || final_code == 5'd31;
         if (error !== error_expected)
             fail($sformatf("%s: error %b, expected %b", name, error, error_expected));
-        residual = side_excess();
+        if (final_code === 5'd0 && error === 1'b1)
+            rail_low++;
+        if (final_code === 5'd31 && error === 1'b1)
+            rail_high++;
+
+        // the state difference of the check phase, which the powerup bench
+        // reads, must be the residual times one LSB
+        difference = vbg_b - vbg_a;
+        if (difference - residual * lsb_difference > 0.02 * lsb_difference
+            || residual * lsb_difference - difference > 0.02 * lsb_difference)
+            fail($sformatf("%s: check phase difference %0.4f mV for a residual of %0.3f LSB",
+                           name, difference * 1e3, residual));
         if (check_residual) begin
             if (residual > 0.5 || residual < -0.5)
                 fail($sformatf("%s: residual %0.3f LSB", name, residual));
@@ -238,7 +292,40 @@ module cal_ctrl_tb;
         end
     endtask
 
+    // a search cut short by a reset in state B
+    task automatic interrupt(input real mismatch_lsb, input logic [4:0] at_code,
+                             input int rdy_cycle);
+        int cycle;
+        mismatch = mismatch_lsb;
+        apply_reset("reset before an interrupted search", 1'b0);
+        repeat (rdy_cycle) @(negedge clk);
+        #100;
+        rdy = 1'b1;
+        cycle = 0;
+        while (!(trim === at_code && swap === 1'b1) && cycle < TIMEOUT + 600) begin
+            @(negedge clk);
+            cycle++;
+        end
+        if (trim !== at_code || swap !== 1'b1 || az !== 1'b0 || pre_en !== 1'b1
+            || error !== (rdy_cycle > TIMEOUT))
+            fail($sformatf("interrupted search never reached code %0d in state B", at_code));
+        apply_reset("reset in the middle of a search", 1'b1);
+    endtask
+
     initial begin
+        logic [4:0] code;
+        logic [4:0] code_plus;
+        logic [4:0] code_minus;
+
+        $timeformat(-9, 0, " ns", 0);
+
+        // model sanity, one LSB at 27 C and the sign of a low code
+        lsb_difference = core_vbg(17.0, 1'b1, 0.0) - core_vbg(17.0, 1'b0, 0.0);
+        if (lsb_difference < 0.3e-3 || lsb_difference > 0.5e-3)
+            fail($sformatf("model gives %0.4f mV between states for one LSB", lsb_difference * 1e3));
+        if (!(core_vbg(10.0, 1'b1, 0.0) < core_vbg(10.0, 1'b0, 0.0)))
+            fail("model does not give vbg(B) < vbg(A) for a low code");
+
         // power-up reset before the first clock edge
         #3;
         rst_n = 1'b0;
@@ -248,33 +335,42 @@ module cal_ctrl_tb;
         expect_reset_state("power-up reset, clocked");
 
         // mismatch of five LSB either way
-        calibrate(5.0, 10, 1'b1);
-        calibrate(-5.0, 10, 1'b1);
+        apply_reset("reset", 1'b0);
+        calibrate(5.0, 10, 1'b1, code_plus);
+        apply_reset("reset", 1'b0);
+        calibrate(-5.0, 10, 1'b1, code_minus);
+        if (!(code_plus < 5'd16 && code_minus > 5'd16))
+            fail($sformatf("mismatch +5 gave code %0d and -5 gave %0d, not either side of 16",
+                           code_plus, code_minus));
 
-        // sweep over the trim range
-        for (int i = 0; i <= 309; i++)
-            calibrate(-15.45 + 0.1 * i, 3 + i % 7, 1'b1);
+        // sweep over the trim range in quarter LSB steps
+        for (int i = 0; i <= 124; i++) begin
+            apply_reset("reset", 1'b0);
+            calibrate(-15.5 + 0.25 * i, 3 + i % 7, 1'b1, code);
+        end
 
         // beyond the range, so the code sits on a rail
-        calibrate(17.0, 10, 1'b0);
-        calibrate(-17.0, 10, 1'b0);
+        apply_reset("reset", 1'b0);
+        calibrate(17.0, 10, 1'b0, code);
+        apply_reset("reset", 1'b0);
+        calibrate(-17.0, 10, 1'b0, code);
+        if (rail_low == 0 || rail_high == 0)
+            fail($sformatf("%0d calibrations ended at 0 and %0d at 31 with error set", rail_low, rail_high));
 
         // rdy after the time-out, and rdy already high in reset
-        calibrate(1.3, TIMEOUT + 44, 1'b1);
-        calibrate(-2.7, -1, 1'b1);
+        apply_reset("reset", 1'b0);
+        calibrate(1.25, TIMEOUT + 44, 1'b1, code);
+        apply_reset("reset", 1'b1);
+        calibrate(-2.75, -1, 1'b1, code);
 
-        // reset in the middle of a search
-        mismatch = 0.0;
-        apply_reset(1'b0);
-        repeat (20) @(negedge clk);
-        rdy = 1'b1;
-        repeat (80) @(negedge clk);
-        apply_reset(1'b0);
-        expect_reset_state("reset after a partial search");
+        // reset in the middle of a search with error set, then a calibration
+        interrupt(4.75, 5'd12, TIMEOUT + 20);
+        calibrate(-3.25, -1, 1'b1, code);
 
+        $display("calibrations = %0d", calibrations);
+        $display("lsb_difference_mv = %0.4f", lsb_difference * 1e3);
         $display("max_residual_lsb = %0.3f", max_residual);
         $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end
 

@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl/cal_ctrl.sv"
+BENCHES = {
+    "cal_ctrl_tb": ROOT / "tests/logic/cal_ctrl_tb.sv",
+    "cal_ctrl_reset_tb": ROOT / "tests/logic/cal_ctrl_reset_tb.sv",
+}
+COMPILE_SECONDS = 60
+RUN_SECONDS = 300
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_figure(text, name):
+    found = re.findall(rf"^{re.escape(name)} = (.*?)\s*$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{name} was printed {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"{name} reads '{found[0]}', not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} reads {found[0]}")
+    return value
+
+
+def read_count(text, name):
+    value = read_figure(text, name)
+    if value < 0 or value != int(value):
+        raise BenchError(f"{name} reads {value}, not a count")
+    return int(value)
+
+
+def simulate(folder, top):
+    image = folder / f"{top}.vvp"
+    try:
+        build = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image),
+                                str(BENCHES[top]), str(RTL)],
+                               capture_output=True, text=True, timeout=COMPILE_SECONDS, cwd=folder)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"iverilog took more than {COMPILE_SECONDS} s on {top}") from None
+    sys.stderr.write(build.stderr)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog failed on {top} with exit code {build.returncode}")
+
+    try:
+        run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+                             timeout=RUN_SECONDS, cwd=folder)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{top} ran for more than {RUN_SECONDS} s") from None
+    (folder / f"{top}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        sys.stderr.write(run.stdout[-4000:] + run.stderr[-4000:])
+        raise BenchError(f"vvp stopped on {top} with exit code {run.returncode}")
+    return run.stdout
+
+
+def measure(folder):
+    main = simulate(folder, "cal_ctrl_tb")
+    for line in main.splitlines():
+        if line.startswith("FAIL"):
+            print(line)
+    failures = read_count(main, "failures")
+    residual = read_figure(main, "max_residual_lsb")
+    calibrations = read_count(main, "calibrations")
+
+    reset = simulate(folder, "cal_ctrl_reset_tb")
+    for line in reset.splitlines():
+        if "unknown" in line and " = " not in line:
+            print(line)
+    unknown = read_count(reset, "unknown_outputs")
+
+    print(f"{calibrations} calibrations checked against the model")
+    print(f"max_residual_lsb = {residual:.3f}")
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+
+
+def main():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            sys.exit(f"{tool} is not installed")
+    try:
+        if os.environ.get("SIGNOFF_DIR"):
+            measure(Path(os.environ["SIGNOFF_DIR"]).resolve())
+        else:
+            (ROOT / "build").mkdir(exist_ok=True)
+            with tempfile.TemporaryDirectory(prefix="logic-", dir=ROOT / "build") as folder:
+                measure(Path(folder))
+    except (BenchError, OSError) as problem:
+        sys.exit(f"logic bench: {problem}")
+
+
+if __name__ == "__main__":
+    main()
