@@ -1,0 +1,12 @@
+# the platform's pitches miss the cells' grid, so tracks start from the first row
+set block [ord::get_db_block]
+set units [$block getDefUnits]
+lassign [[lindex [$block getRows] 0] getOrigin] row_x row_y
+set x_offset [expr {($row_x % round(0.48 * $units)) / double($units)}]
+set y_offset [expr {($row_y % round(0.42 * $units)) / double($units)}]
+
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset $x_offset -x_pitch 0.48 -y_offset $y_offset -y_pitch 0.42
+}
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
