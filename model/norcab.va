@@ -6,26 +6,28 @@ module norcab(avdd, vss, vbg, t4, t3, t2, t1, t0, half, swap);
     input t4, t3, t2, t1, t0, half, swap;
     electrical avdd, vss, vbg, t4, t3, t2, t1, t0, half, swap;
 
-    // core, fitted at one corner
+    // core; the defaults are the typical corner's fit by the model bench (signoff sim model --corner tt,
+    // core extracted, 2026-12-25), and gain is the drawn R2/R1
     parameter real tnom = 27.0;
-    parameter real vbe0 = 0.6455 from (0.3:1.0);
-    parameter real vg = 1.17 from (0.8:1.6);
-    parameter real xti = 3.0 from [-10:20];
+    parameter real vbe0 = 0.66299 from (0.3:1.0);
+    parameter real vg = 1.03509 from (0.8:1.6);
+    parameter real xti = -0.2441 from [-10:20];
     parameter real gain = 3.75 from (0:10);
-    parameter real tnf = 1.5e-4;
+    parameter real tnf = -2.963e-4;
     parameter real ratio = 8.0 from (1:inf);
     parameter real tcr = 3.1e-3;
     parameter real tcr2 = 0.3e-6;
 
     // trim
-    parameter real lsb = 5.0e-4 from [0:0.01);
+    parameter real lsb = 5.172e-4 from [0:0.01);
     parameter real balance = 16.0;
     parameter real offset = 0.0 from (-0.1:0.1);
 
     // supply
     parameter real vnom = 3.3 from (0:inf);
-    parameter real psr = 1.0e-4;
+    parameter real psr = 1.6e-6;
     parameter real von = 2.0;
+    // both supplies after calibration at tt, from the powerup bench
     parameter real isupply = 38e-6 from [0:inf);
     parameter real rout = 10.0 from (0:inf);
 

@@ -10,20 +10,20 @@ from .measure import MeasureError
 BOLTZMANN_OVER_Q = 1.3806503e-23 / 1.602176462e-19
 CELSIUS0 = 273.15
 
-# parameters that the bench fits, with their starting values and bounds
+# parameters that the bench fits, starting from the defaults of model/norcab.va, and their bounds
 FITTED = {
-    "vbe0": (0.6455, 0.3, 1.0),
-    "vg": (1.17, 0.8, 1.6),
-    "xti": (3.0, -10.0, 20.0),
-    "gain": (3.75, 1.0, 10.0),
-    "tnf": (1.5e-4, -5e-3, 5e-3),
-    "lsb": (5e-4, 1e-5, 5e-3),
+    "vbe0": (0.66299, 0.3, 1.0),
+    "vg": (1.03509, 0.8, 1.6),
+    "xti": (-0.2441, -10.0, 20.0),
+    "tnf": (-2.963e-4, -5e-3, 5e-3),
+    "lsb": (5.172e-4, 1e-5, 5e-3),
     "offset": (0.0, -0.05, 0.05),
-    "psr": (0.0, -0.1, 0.1),
+    "psr": (1.6e-6, -0.1, 0.1),
 }
 
-# the rest are the kit's or the design's values, the same as the defaults of model/norcab.va
-FIXED = {"tnom": 27.0, "ratio": 8.0, "tcr": 3.1e-3, "tcr2": 0.3e-6, "balance": 16.0, "vnom": 3.3}
+# the rest are the kit's or the design's values, the same as the defaults of model/norcab.va; the gain
+# is the drawn R2/R1, since a fitted one trades against vbe0 and lsb and then misstates the hbt mismatch
+FIXED = {"tnom": 27.0, "gain": 3.75, "ratio": 8.0, "tcr": 3.1e-3, "tcr2": 0.3e-6, "balance": 16.0, "vnom": 3.3}
 MISMATCH = {"dq1": 0.0, "dq2": 0.0, "dmirror": 0.0, "dres": 0.0}
 
 
@@ -85,7 +85,7 @@ def fit(code, half, swap, avdd, temp_c, volts):
     start = np.array([FITTED[name][0] for name in names])
     low = np.array([FITTED[name][1] for name in names])
     high = np.array([FITTED[name][2] for name in names])
-    scale = np.array([0.01, 0.01, 0.1, 0.01, 1e-5, 1e-5, 1e-4, 1e-4])
+    scale = np.array([0.01, 0.01, 0.1, 1e-5, 1e-5, 1e-4, 1e-4])
 
     def residual(x):
         return vbg(dict(zip(names, x)), code, half, swap, avdd, temp_c) - volts

@@ -40,7 +40,7 @@ def test_search_truncates_like_the_logic(mismatch, code):
 
 
 def test_fit_recovers_parameters():
-    truth = {"vbe0": 0.64, "vg": 1.19, "xti": 2.2, "gain": 3.71, "tnf": 2e-4, "lsb": 5.2e-4, "offset": 3e-4, "psr": 4e-4}
+    truth = {"vbe0": 0.64, "vg": 1.19, "xti": 2.2, "tnf": 2e-4, "lsb": 5.2e-4, "offset": 3e-4, "psr": 4e-4}
     columns = [[] for _ in range(6)]
     for code, swap, supply in [(0, 0, 3.3), (0, 1, 3.3), (16, 0, 3.3), (16, 1, 3.3), (31, 0, 3.3), (31, 1, 3.3), (16, 0, 3.0), (16, 0, 3.6)]:
         volts = model.vbg(truth, code, 0, swap, supply, TEMPS)
