@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Datasheet plots from the waveforms of a signoff run: the power-up and calibration at tt, the
-output against temperature at each corner and for each seed with the code held, and the state
-difference before the search and after calibration over the seeds.
+output against temperature at each corner and for each seed with the code held, the state difference
+before the search and after calibration over the seeds, and the supply rejection and the output noise
+density against frequency at each corner.
 
     python3 scripts/plots.py [SPEC_FOLDER [LABEL]]   (default build/signoff/norcab/spec)
 
 LABEL names the run in the titles, such as "CI run of 2026-12-25".
 
-Writes doc/powerup_tt.png, doc/drift.png and doc/difference.png.
+Writes doc/powerup_tt.png, doc/drift.png, doc/difference.png, doc/psrr.png and doc/noise.png.
 """
 
 import sys
@@ -96,6 +97,43 @@ def difference(spec, out, label):
     fig.savefig(out, dpi=80)
 
 
+def spectrum(spec, bench, name):
+    data = np.loadtxt(spec / bench / name, ndmin=2)
+    if data.shape[1] < 2 or data.shape[0] < 10 or not np.all(np.isfinite(data[:, :2])):
+        raise MeasureError(f"{spec / bench / name} is not a frequency sweep")
+    return data[:, 0], data[:, 1]
+
+
+def psrr(spec, out, label):
+    fig, axis = plt.subplots(figsize=(6.4, 3.2))
+    for corner in ("tt", "slow", "fast"):
+        freq, gain = spectrum(spec, "psrr", f"{corner}/psrr.txt")
+        axis.semilogx(freq, -gain, label=corner)
+    axis.axhline(50, color="k", linestyle="--", linewidth=1, label="limit at 1 kHz")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("supply rejection (dB)")
+    axis.legend(fontsize=8)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.set_title(f"avdd to vbg, state A, code 16, 10 pF, {VIEW}, {label}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
+def noise(spec, out, label):
+    fig, axis = plt.subplots(figsize=(6.4, 3.2))
+    for corner in ("tt", "slow", "fast"):
+        freq, density = spectrum(spec, "noise", f"{corner}/noise.txt")
+        axis.loglog(freq, density * 1e9, label=corner)
+    axis.axhline(200, color="k", linestyle="--", linewidth=1, label="limit at 10 kHz")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/rtHz)")
+    axis.legend(fontsize=8)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.set_title(f"vbg, .noise, state A, code 16, {VIEW}, {label}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
 def main():
     spec = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/norcab/spec"
     label = sys.argv[2] if len(sys.argv) > 2 else str(spec)
@@ -104,6 +142,8 @@ def main():
     powerup(spec, ROOT / "doc/powerup_tt.png", label)
     drift(spec, ROOT / "doc/drift.png", label)
     difference(spec, ROOT / "doc/difference.png", label)
+    psrr(spec, ROOT / "doc/psrr.png", label)
+    noise(spec, ROOT / "doc/noise.png", label)
 
 
 if __name__ == "__main__":
