@@ -5,6 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
+include mk/dac.mk
+include mk/model.mk
 
 .PHONY: all logic tables sim test unit signoff pending long clean
 

@@ -134,3 +134,41 @@ def switch_drop(drops):
     _finite("switch drops", list(drops.values()))
     name = max(drops, key=lambda key: abs(drops[key]))
     return abs(drops[name]), name
+
+
+def dac_linearity(transfer):
+    """Average step, DNL and INL in LSB, and the zero crossing, of a transfer over consecutive codes from 0.
+
+    The LSB is the signed average step from the first code to the last, so a falling transfer has a
+    negative LSB and the INL is taken against the line through the end points. The crossing is the
+    first code, interpolated, where the transfer reaches zero; None when it stays on one side.
+    """
+    transfer = _finite("transfer", transfer)
+    if transfer.ndim != 1 or transfer.size < 3:
+        raise MeasureError("the transfer needs three or more codes")
+    lsb = (transfer[-1] - transfer[0]) / (transfer.size - 1)
+    if lsb == 0 or abs(lsb) < 1e-9 * np.abs(transfer).max():
+        raise MeasureError("the transfer has no span from its first code to its last")
+    dnl = np.diff(transfer) / lsb - 1
+    inl = (transfer - transfer[0]) / lsb - np.arange(transfer.size)
+
+    crossing = None
+    for k in range(transfer.size):
+        if transfer[k] == 0:
+            crossing = float(k)
+            break
+        if k + 1 < transfer.size and transfer[k] * transfer[k + 1] < 0:
+            crossing = float(k + transfer[k] / (transfer[k] - transfer[k + 1]))
+            break
+    return float(lsb), dnl, inl, crossing
+
+
+def half_step(without, with_half, lsb):
+    """Mean step in LSB that the half unit adds at each code, from the transfers without and with it."""
+    without = _finite("transfer without the half unit", without)
+    with_half = _finite("transfer with the half unit", with_half)
+    if without.shape != with_half.shape or without.size == 0:
+        raise MeasureError("the transfers with and without the half unit differ in length")
+    if not np.isfinite(lsb) or lsb == 0:
+        raise MeasureError("the lsb must be a number other than zero")
+    return float(np.mean(with_half - without) / lsb)

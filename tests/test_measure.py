@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from norcab.measure import (MeasureError, average, box_drift_ppm, double_injection, phase_margin, saturation_margin,
-                            settling_time, switch_drop, worst)
+from norcab.measure import (MeasureError, average, box_drift_ppm, dac_linearity, double_injection, half_step,
+                            phase_margin, saturation_margin, settling_time, switch_drop, worst)
 from norcab.waves import edges, read_table
 
 
@@ -159,3 +159,53 @@ def test_switch_drop_picks_the_largest_in_both_orders():
         switch_drop({})
     with pytest.raises(MeasureError):
         switch_drop({"sa1": float("inf")})
+
+
+def test_dac_linearity_of_a_known_rising_transfer():
+    transfer = 0.5 * (np.arange(32) - 15.5)
+    transfer[10] += 0.1
+    lsb, dnl, inl, crossing = dac_linearity(transfer)
+    assert lsb == pytest.approx(0.5)
+    assert dnl.shape == (31,) and inl.shape == (32,)
+    assert dnl[9] == pytest.approx(0.2) and dnl[10] == pytest.approx(-0.2)
+    assert np.abs(np.delete(dnl, [9, 10])).max() < 1e-12
+    assert inl[10] == pytest.approx(0.2) and inl[0] == inl[31] == pytest.approx(0.0)
+    assert crossing == pytest.approx(15.5)
+
+
+def test_dac_linearity_of_a_falling_transfer_keeps_the_sign():
+    transfer = -0.5 * (np.arange(32) - 4.25)
+    transfer[10] += 0.1
+    lsb, dnl, inl, crossing = dac_linearity(transfer)
+    assert lsb == pytest.approx(-0.5)
+    assert dnl[9] == pytest.approx(-0.2) and dnl[10] == pytest.approx(0.2)
+    assert inl[10] == pytest.approx(-0.2)
+    assert crossing == pytest.approx(4.25)
+
+
+def test_dac_linearity_without_a_crossing():
+    assert dac_linearity(np.arange(32) + 1.0)[3] is None
+    assert dac_linearity(np.arange(32) - 7.0)[3] == pytest.approx(7.0)
+
+
+def test_dac_linearity_rejects_garbled_input():
+    with pytest.raises(MeasureError):
+        dac_linearity([0.1, 0.2])
+    with pytest.raises(MeasureError):
+        dac_linearity([0.1, float("nan"), 0.3])
+    with pytest.raises(MeasureError):
+        dac_linearity([0.2, 0.5, 0.2])
+    with pytest.raises(MeasureError):
+        dac_linearity(np.ones((4, 8)))
+
+
+def test_half_step_of_a_known_offset():
+    without = 0.4 * np.arange(32) - 6.0
+    assert half_step(without, without + 0.2, 0.4) == pytest.approx(0.5)
+    assert half_step(without, without - 0.2, 0.4) == pytest.approx(-0.5)
+    with pytest.raises(MeasureError):
+        half_step(without, without[:-1], 0.4)
+    with pytest.raises(MeasureError):
+        half_step(without, without + 0.2, 0.0)
+    with pytest.raises(MeasureError):
+        half_step(without, np.full(32, np.nan), 0.4)
