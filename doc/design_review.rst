@@ -19,7 +19,7 @@ Later findings from simulation of the first cut are added at the end of the tabl
      - The search truncates: a mirror error of -0.45 LSB ended at code 15 with -0.95 LSB left.
      - serious
      - Half unit on side a, off during the search and on with the final code; balance of 16 units.
-     - ``tests/test_logic.py`` (sweep of 310 mismatch values, largest residual 0.5 LSB in the behavioural model); powerup ``state_difference`` rows.
+     - logic bench (``logic_bench``): 125 mismatch values from -15.5 to +15.5 LSB in quarter-LSB steps against a behavioural core that follows the Verilog-A model's equations, every final residual within 0.5 LSB; powerup ``state_difference`` rows.
    * - 2
      - kT/C on Cin, loop noise in each decision and charge injection were missing from the difference budget.
      - serious
@@ -29,7 +29,7 @@ Later findings from simulation of the first cut are added at the end of the tabl
      - The final code was seen in state B only when the LSB was kept.
      - serious
      - Check phase in cal_ctrl: 6 cycles in A, 6 in B, then A and done.
-     - powerup reads ``difference_mv`` in the check phase; ``tests/test_logic.py`` checks the A, B, A order.
+     - powerup reads ``difference_mv`` in the check phase; the logic bench checks the A, B, A order in every case, and the planted fault ``logic_half_late`` (half unit switched on with ``done`` instead of the check phase) is caught by it.
    * - 4
      - ``pre_en`` went from 1.2 V logic straight to an AVDD switch.
      - serious
@@ -39,7 +39,7 @@ Later findings from simulation of the first cut are added at the end of the tabl
      - The sign of the comparison was not stated; a wrong sign runs the code to 31.
      - serious
      - Cin on the inverting input, ``out`` on the latch's positive input, ``cmp`` = 1 when vbg(B) < vbg(A).
-     - ``tests/test_logic.py`` cases at +5 and -5 LSB; powerup at tt converges to code 15 with the bits kept and cleared as the trial differences say.
+     - logic bench cases at +5 and -5 LSB, which end on either side of code 16; powerup at tt converges to code 15 with the bits kept and cleared as the trial differences say.
    * - 6
      - A thin-oxide auto-zero switch at 105 C loses the held difference within microseconds.
      - serious
@@ -54,7 +54,7 @@ Later findings from simulation of the first cut are added at the end of the tabl
      - A 256-cycle time-out on ``rdy`` ended calibration without a trial during a 1 ms ramp.
      - serious
      - The time-out sets ``error`` only; calibration runs whenever ``rdy`` arrives.
-     - ``tests/test_logic.py`` and ``tests/test_cosim.py`` cases with ``rdy`` after the time-out; ``make long`` runs the 1 ms ramp with DVDD first (``runs/long.log``).
+     - logic bench case with ``rdy`` 44 cycles after the time-out (``error`` set, code still found) and ``tests/test_cosim.py``; ``make long`` runs the 1 ms ramp with DVDD first (``runs/long.log``).
    * - 9
      - With AVDD before DVDD, the level shifters opened all swap switches and vbg floated to 2.1 to 2.6 V.
      - serious
@@ -64,7 +64,7 @@ Later findings from simulation of the first cut are added at the end of the tabl
      - 46.5 DAC units on the mirror gate put 4.3 pF on ``g``.
      - serious
      - One small copy device on ``g`` feeds a DAC diode of its own (33 fF on ``g``).
-     - loop bench at codes 0, 16 and 31 in both states.
+     - loop bench at codes 0, 16 and 31 in both states; ``make dac_transfer`` (``runs/dac_transfer.log``, tt, extracted core): largest DNL 0.008 LSB, INL 0.06 LSB of the state difference over all codes.
    * - 11
      - The expected output ignored the HBT card's TNF.
      - serious
@@ -124,7 +124,7 @@ Later findings from simulation of the first cut are added at the end of the tabl
      - The swap removes only the mirror's error. With 2 and 16 HBT units the kit's 10% area draw per instance spread ``vbg`` by about 14 mV sigma, PTAT, and roughly one part in twenty missed 80 ppm/C after calibration. The drift row ran on the nominal draw only.
      - serious
      - 16 and 128 units (finding 17); the locked row ``drift_mismatch`` holds each of 10 seeds at every corner.
-     - drift bench with 10 seeds at tt, slow and fast (``drift_mismatch``); the yield over many draws from the model waits for the model and stays in ``signoff/pending``.
+     - drift bench with 10 seeds at tt, slow and fast (``drift_mismatch``); ``make model_yield`` draws a thousand parts through the Verilog-A model at each corner and sets them beside the seeds (``runs/model_yield.log``).
    * - 15
      - Three quarters of a powerup run's time points came from clock edges in the transistor-level input buffer of ``clk``, and CI was near 30 minutes before the drift seeds were added.
      - serious
@@ -153,8 +153,8 @@ Later findings from simulation of the first cut are added at the end of the tabl
    * - 20
      - d_cosim draws no current, so ``supply_ua`` leaves out the logic.
      - minor
-     - The datasheet will add the logic's current from the flow's power report as an estimate.
-     - not covered yet: the flow is not scripted and stays in ``signoff/pending``.
+     - The datasheet adds the logic's current from the flow's power report as an estimate.
+     - flow bench prints ``logic_power_uw`` from OpenROAD's report on the routed logic; ``scripts/datasheet.py`` adds it to ``supply_ua`` in the datasheet's supply table.
    * - 21
      - Seed residuals reached 1.1 LSB at fast, about 0.3 mV beyond the rounding.
      - minor
@@ -168,7 +168,7 @@ Later findings from simulation of the first cut are added at the end of the tabl
    * - 23
      - At 16 and 128 units Q1's Vbe falls to about 0.47 V at 105 C, below the card's stated range of 0.65 to 0.96 V.
      - minor
-     - Stated as a model limit in ``doc/notes/core_ratio.md``; the datasheet will repeat it.
+     - Stated as a model limit in ``doc/notes/core_ratio.md`` and in the datasheet's model section.
      - ``scripts/core_ratio.py`` prints Vbe of both units over temperature.
    * - E1
      - With the drawn core every ``.op`` failed: rsil body nets tied to ground through 1e15 ohm only, and 56 dummy HBTs at exactly zero current in the kit's model.
@@ -185,3 +185,18 @@ Later findings from simulation of the first cut are added at the end of the tabl
      - serious
      - Cause not found. The simulated copy of the extraction turns the HBTs' self-heating off (about 10 mK at under 1 uW per unit), and the bench runs a stopped calibration again with a 40 ns, then a 30 ns largest step.
      - drift bench at every corner with its seeds; ``doc/notes/calibration_stall.md``.
+   * - M1
+     - The first fit of the model let R2/R1 float. It traded against vbe0 and the LSB (fitted 5.83 with vbe0 at 0.44 V at tt) and still matched the transistors, but it put the HBT mismatch response 55% too high, so a thousand draws spread the output by 9 mV sigma instead of about 6.
+     - serious
+     - The gain is fixed at the drawn 3.75, and the LSB and vbe0 are fitted.
+     - ``tests/test_model.py`` (fit of a known parameter set); model bench at every corner; ``doc/notes/model.md``.
+   * - M2
+     - The model bench's first operating points at code 31 and at 3.6 V landed in wrong states (output kinks of up to 5.6 mV, or 0.21 V), from nodesets taken at code 16 or at the corner's temperature.
+     - serious
+     - Each code and supply of the bench settles from its own ramp at 27 C, and a sweep with a kink over 1 mV stops the bench.
+     - model bench at every corner; ``doc/notes/model.md``.
+   * - F1
+     - ``rst_n`` reaches every flip-flop of the logic asynchronously, with no reset synchroniser. A release close to a rising clock edge can leave some flip-flops one cycle behind the others.
+     - minor
+     - Not changed in the logic. The datasheet states that the release must meet the flip-flops' recovery and removal times, and the flow times ``rst_n`` as a synchronous input with its input delays.
+     - flow bench (``slack_slow_ns`` and ``slack_fast_ns`` include the paths from ``rst_n``).
