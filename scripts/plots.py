@@ -104,34 +104,32 @@ def spectrum(spec, bench, name):
     return data[:, 0], data[:, 1]
 
 
-def psrr(spec, out, label):
+def against_frequency(spec, out, bench, scale, ylabel, limit, title, log_y=False):
     fig, axis = plt.subplots(figsize=(6.4, 3.2))
     for corner in ("tt", "slow", "fast"):
-        freq, gain = spectrum(spec, "psrr", f"{corner}/psrr.txt")
-        axis.semilogx(freq, -gain, label=corner)
-    axis.axhline(50, color="k", linestyle="--", linewidth=1, label="limit at 1 kHz")
+        freq, values = spectrum(spec, bench, f"{corner}/{bench}.txt")
+        axis.plot(freq, scale(values), label=corner)
+    axis.set_xscale("log")
+    if log_y:
+        axis.set_yscale("log")
+    axis.axhline(limit[0], color="k", linestyle="--", linewidth=1, label=limit[1])
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("supply rejection (dB)")
+    axis.set_ylabel(ylabel)
     axis.legend(fontsize=8)
     axis.grid(True, which="both", linewidth=0.3)
-    axis.set_title(f"avdd to vbg, state A, code 16, 10 pF, {VIEW}, {label}", fontsize=8)
+    axis.set_title(title, fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
+
+
+def psrr(spec, out, label):
+    against_frequency(spec, out, "psrr", lambda gain: -gain, "supply rejection (dB)", (50, "limit at 1 kHz"),
+                      f"avdd to vbg, state A, code 16, 10 pF, {VIEW}, {label}")
 
 
 def noise(spec, out, label):
-    fig, axis = plt.subplots(figsize=(6.4, 3.2))
-    for corner in ("tt", "slow", "fast"):
-        freq, density = spectrum(spec, "noise", f"{corner}/noise.txt")
-        axis.loglog(freq, density * 1e9, label=corner)
-    axis.axhline(200, color="k", linestyle="--", linewidth=1, label="limit at 10 kHz")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output noise (nV/rtHz)")
-    axis.legend(fontsize=8)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.set_title(f"vbg, .noise, state A, code 16, {VIEW}, {label}", fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out, dpi=80)
+    against_frequency(spec, out, "noise", lambda density: density * 1e9, "output noise (nV/rtHz)", (200, "limit at 10 kHz"),
+                      f"vbg, .noise, state A, code 16, {VIEW}, {label}", log_y=True)
 
 
 def main():
