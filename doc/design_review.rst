@@ -24,7 +24,7 @@ Later findings from simulation of the first cut are added at the end of the tabl
      - kT/C on Cin, loop noise in each decision and charge injection were missing from the difference budget.
      - serious
      - Cin 2 pF, hv switches with half-size dummies, matched hold capacitor on the non-inverting input.
-     - noise bench prints ``decision_noise_uv``, an estimate from .noise of the vbg part only (56.8 uV at tt, 46.7 at slow, 67.9 at fast; above the 50 uV goal at tt and fast, listed); preamp_az prints ``release_offset_uv``.
+     - noise bench prints ``decision_noise_uv``, an estimate from .noise of the vbg part only, weighted by the preamplifier's pole measured from its step response at the corner; 44.6 uV at tt, 33.4 at slow and 63.0 at fast against the project's row of 50 uV, missed at fast and listed after two attempts (``doc/notes/decision_noise.md``); preamp_az prints ``release_offset_uv``.
    * - 3
      - The final code was seen in state B only when the LSB was kept.
      - serious

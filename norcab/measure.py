@@ -86,6 +86,31 @@ def settling_time(time, signal, final, band, start=0.0):
     return max(0.0, time[last + 1] - start)
 
 
+def step_pole(settled, reached, delay):
+    """Pole in Hz of a one-pole step response that has reached `reached` of its final `settled` after `delay` s."""
+    settled, reached, delay = (float(_finite(name, [value])[0]) for name, value in
+                               (("settled", settled), ("reached", reached), ("delay", delay)))
+    if delay <= 0:
+        raise MeasureError("the delay must be positive")
+    if settled == 0:
+        raise MeasureError("the settled step is zero")
+    share = reached / settled
+    if not 0 < share < 1:
+        raise MeasureError(f"the step has reached {share:.3f} of its final value, which one pole cannot give")
+    return -math.log(1 - share) / (2 * math.pi * delay)
+
+
+def decision_noise(freq, density, pole, gap):
+    """rms of the difference of two samples gap apart, through one pole, from a one-sided density."""
+    freq, density = _finite("frequency", freq), _finite("density", density)
+    if freq.shape != density.shape or freq.size < 2 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency and density need equal lengths and rising frequencies")
+    if not (pole > 0 and gap > 0):
+        raise MeasureError("the pole and the gap must be positive")
+    weight = 4 * np.sin(math.pi * freq * gap) ** 2 / (1 + (freq / pole) ** 2)
+    return math.sqrt(np.trapezoid(density ** 2 * weight, freq))
+
+
 def average(time, signal, start, stop):
     """Time average of a waveform over [start, stop] by the trapezoid rule."""
     time, signal = _finite("time", time), _finite("signal", signal)

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from norcab.measure import (MeasureError, average, box_drift_ppm, dac_linearity, double_injection, half_step,
-                            phase_margin, saturation_margin, settling_time, switch_drop, worst)
+from norcab.measure import (MeasureError, average, box_drift_ppm, dac_linearity, decision_noise, double_injection, half_step,
+                            phase_margin, saturation_margin, settling_time, step_pole, switch_drop, worst)
 from norcab.waves import edges, read_table
 
 
@@ -209,3 +209,37 @@ def test_half_step_of_a_known_offset():
         half_step(without, without + 0.2, 0.0)
     with pytest.raises(MeasureError):
         half_step(without, np.full(32, np.nan), 0.4)
+
+
+def test_step_pole_of_a_known_response():
+    settled = 62.4
+    reached = settled * (1 - math.exp(-2 * math.pi * 67e3 * 3.5e-6))
+    assert step_pole(settled, reached, 3.5e-6) == pytest.approx(67e3, rel=1e-9)
+    # an inverting stage gives both figures negative
+    assert step_pole(-settled, -reached, 3.5e-6) == pytest.approx(67e3, rel=1e-9)
+    assert step_pole(settled, settled * 0.5, 1e-6) == pytest.approx(math.log(2) / (2 * math.pi * 1e-6))
+
+
+def test_step_pole_rejects_garbled_input():
+    for settled, reached, delay in ((62.4, 70.0, 3.5e-6), (62.4, -1.0, 3.5e-6), (0.0, 1.0, 3.5e-6),
+                                    (62.4, 30.0, 0.0), (float("nan"), 30.0, 3.5e-6), (62.4, 62.4, 3.5e-6)):
+        with pytest.raises(MeasureError):
+            step_pole(settled, reached, delay)
+
+
+def test_decision_noise_of_a_flat_density():
+    # for a flat density d the variance is d^2 pi p (1 - exp(-2 pi p gap))
+    freq = np.linspace(0, 2e8, 2_000_001)
+    pole, gap, density = 67e3, 3.5e-6, 100e-9
+    expected = density * math.sqrt(math.pi * pole * (1 - math.exp(-2 * math.pi * pole * gap)))
+    assert decision_noise(freq, np.full(freq.shape, density), pole, gap) == pytest.approx(expected, rel=5e-3)
+    # a higher pole lets more through
+    assert decision_noise(freq, np.full(freq.shape, density), 2 * pole, gap) > 1.2 * expected
+
+
+def test_decision_noise_rejects_garbled_input():
+    freq = np.linspace(0, 1e6, 101)
+    for args in ((freq, np.full(100, 1e-7), 67e3, 3.5e-6), (freq[::-1], np.full(101, 1e-7), 67e3, 3.5e-6),
+                 (freq, np.full(101, np.nan), 67e3, 3.5e-6), (freq, np.full(101, 1e-7), 0.0, 3.5e-6)):
+        with pytest.raises(MeasureError):
+            decision_noise(*args)

@@ -16,3 +16,5 @@ Third round (signoff sim powerup and drift at tt, 2026-12-25, wall time of the w
 KLU was taken back out of the powerup deck, and so out of the drift bench's calibration run, after the first CI run with it (2026-12-25, started 15:38 UTC): three of its 66 calibration transients stopped with `Timestep too small` in an HBT of the core (tt seed 7 in both benches at 66 us, and the nominal drift run at slow at 75 us). The same 66 runs with the default solver had all finished the hour before (signoff sim powerup and drift, 10 seeds at each corner). The start-up bench and the settling runs of the loop, noise and supply rejection benches keep KLU, and all of them finished in that CI run.
 
 With the drawn core each time point costs about 10 ms of CPU, and the clock edges still set most of the time points: 0 to 10 us of a powerup run, with the supply ramp and the clock only, takes about 1,850 of the 18,600 points. A 250 ns largest step, 10 ns clock edges or trtol changed the count of a 30 us piece by less than 10%.
+
+Fourth round (signoff sim drift at tt and slow, nominal, 2026-12-25, after the model, logic and flow benches were added and CI was expected near 234 minutes of CPU). The drift bench's calibration run at reltol 1e-4 stopped with `Timestep too small` at 43 us at tt with each of its largest steps (50, 40 and 30 ns), so it stays at 1e-5. KLU in the calibration run gave the same figures to the last digit (tt: code 15, 13.67 ppm/C, 0.0089 mV of draw agreement; slow: 21.84 ppm/C) in 129 s against 142 s with the default solver at tt, a saving of 9%. With three stalls in 66 runs seen before, each of which would cost most of a run again, that was not taken.
