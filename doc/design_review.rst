@@ -139,7 +139,7 @@ Later findings from simulation of the first cut are added at the end of the tabl
      - With 8 and 64 units a seed fails past 2.4 to 3.1 sigma of HBT tilt.
      - serious
      - 16 and 128 units, each its own instance; 3.0 mV of tilt per sigma with the resistor strings, so a seed reaches 80 ppm/C only past about 3.2 to 3.5 sigma.
-     - ``doc/notes/hbt_array.md``; ``drift_mismatch``.
+     - ``doc/notes/hbt_array.md``; ``drift_mismatch``; ``make model_yield`` (``runs/model_yield.log``): no part of a thousand model draws over 80 ppm/C at any corner, mean plus three sigma 43.3 to 55.1 ppm/C.
    * - 18
      - The x-side PMOS cascode had 2 mV beyond Vdsat at tt and was in triode at fast, because the driver's Vsg left the mirror stack too little room.
      - serious

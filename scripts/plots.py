@@ -117,7 +117,7 @@ def against_frequency(spec, out, bench, scale, ylabel, limit, title, log_y=False
     axis.set_ylabel(ylabel)
     axis.legend(fontsize=8)
     axis.grid(True, which="both", linewidth=0.3)
-    axis.set_title(title, fontsize=8)
+    axis.set_title(title, fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 

@@ -2,6 +2,8 @@
 
 NORCAB is a self-calibrating Brokaw bandgap reference for the 12-bit ADC of a microcontroller on IHP SG13G2. It runs from AVDD of 3.0 to 3.6 V, takes a 1.2 V DVDD and a 2 MHz clock from the system, and works from -40 to 105 C. At power-up it reads its own core in both states of a swapped PMOS mirror and trims the mirror with a 5-bit current DAC until the two states agree, which removes the mirror mismatch that a one-temperature trim hides. The output drives 10 pF, standing for the ADC's reference buffer.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is the reference manual: pins, calibration sequence, electrical characteristics over the corners and the seeds, supply current, the Verilog-A model and its limits, and the main curves.
+
 ```
  AVDD 3.0-3.6 V                                              DVDD 1.2 V
    |                                                             |
@@ -17,7 +19,7 @@ NORCAB is a self-calibrating Brokaw bandgap reference for the 12-bit ADC of a mi
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 from a clean clone (`.ci/run`, started 16:45 UTC), unless a line names another run. In every bench the core is the drawn layout, extracted by signoff with capacitance only (`build/extracted/core_sim.spice`), and the other blocks are schematics with junction areas and estimated wire loads. The corners are the locked ones: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, worst-case resistors, capacitors and HBTs) and fast (ff, 3.6 V, 105 C, best case), with DVDD at 1.2, 1.08 and 1.32 V.
+The figures below come from the CI run of 2026-12-25 from a clean clone (`.ci/run`, started 19:33 UTC), unless a line names another run. The powerup, drift, loop, supply rejection and start-up figures are the same to the last digit as those of the runs of 16:45 and 17:19 UTC, whose circuits were the same. In every transistor bench the core is the drawn layout, extracted by signoff with capacitance only (`build/extracted/core_sim.spice`), and the other blocks are schematics with junction areas and estimated wire loads. The corners are the locked ones: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, worst-case resistors, capacitors and HBTs) and fast (ff, 3.6 V, 105 C, best case), with DVDD at 1.2, 1.08 and 1.32 V.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -34,9 +36,14 @@ The figures below come from the CI run of 2026-12-25 from a clean clone (`.ci/ru
 | preamplifier phase margin in auto-zero (deg) | at least 45 deg | 87.44 | 87.65 | 87.33 |
 | start-up time (us) | at most 20 us | 7.915 | 12.6 | 4.745 |
 | current left in the start-up injectors (nA) | at most 10 nA | 6.0e-07 | 8.5e-11 | 4.3e-04 |
-| Verilog-A model against transistors | at most 1 mV | not built | | |
+| Verilog-A model against transistors, -40 to 105 C at the calibrated code (mV) | at most 1 mV | 0.0228 | 0.0094 | 0.0745 |
+| failed checks of the logic bench | 0 | 0 | | |
+| outputs unknown after reset | 0 | 0 | | |
+| violations after detailed routing of the logic | 0 | 0 | | |
+| worst slack of the logic at the slow Liberty corner, 5% derate (ns) | at least 0 | 0.3218 | | |
+| worst slack of the logic at the fast Liberty corner, 5% derate (ns) | at least 0 | 0.1063 | | |
 
-The model, the logic bench and reset test, and the OpenROAD flow are not built yet; their locked rows are listed in `signoff/pending`.
+The logic and flow rows run once, in Icarus and in the stock OpenROAD flow with its own slow and fast Liberty corners.
 
 | mismatch row, 10 seeds at each corner | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -55,11 +62,11 @@ Rows of the project's own, from the design review:
 | highest collector, powerup run (V) | at most 1.45 V | 1.416 | 1.356 | 1.388 |
 | output movement before the first trial (mV) | at most 0.05 mV | 0.0038 | 0.0043 | 0.0032 |
 | hold time constant of the auto-zero difference (us) | at least 100 us | 4984 | 69250 | 772 |
-| noise in one decision, estimate from .noise (uV) | at most 50 uV | 66.86 | 54.25 | 80.26 |
+| noise in one decision, estimate from .noise at the preamplifier's measured pole (uV) | at most 50 uV | 44.61 | 33.42 | 63.04 |
 | saturation margin (mV) | at least 50 mV | 140 | 116 | 136 |
 | swap switch drop (mV) | at most 30 mV | 13.9 | 17.4 | 13.4 |
 
-`decision_noise` is missed at every corner and listed in `signoff/pending` (doc/notes/decision_noise.md).
+`decision_noise` is missed at the fast corner and listed in `signoff/pending` with two recorded attempts (doc/notes/decision_noise.md). Its estimate now weights the output noise with the preamplifier's pole measured from its step response at each corner (68.4, 60.8 and 87.6 kHz) in place of the 130 kHz that it assumed before.
 
 The 1 ms supply ramp with DVDD first is too long for CI; `make long` ran it at tt on the schematic of the first cut (`runs/long.log`): with `rst_n` released at AVDD = 3.0 V the code is 15 and the states differ by 0.193 mV. It has not been run on the present core.
 
@@ -127,6 +134,29 @@ The spread of `vbg` at 27 C over ten seeds at tt is 4.98 mV sigma around 1.0663 
 
 `make crossings` ran the shortest benches at four crossings of the ranges on the extracted core (`runs/crossings.log`, 2026-12-25, started 15:01 UTC, before the HBT self-heating was turned off in the simulated extraction). Every row of those benches is met except `decision_noise`, which is missed at three of the four crossings as at the locked corners. Two unit decks were mended after that run, and the swap switch size after an earlier one (doc/notes/crossings.md).
 
+### Verilog-A model
+
+`model/norcab.va` gives the output from the trim code, the mirror state, AVDD and temperature in the form of the bandgap equations. The model bench fits it at each corner to block runs of core, DAC, bias and output stage over -40 to 105 C (codes 0, 16 and 31 in both states, and 3.0 and 3.6 V), compiles it with OpenVAF and compares it with the transistors at the code of its own calibration search. In the CI run the fit left 12.5, 5.4 and 36.9 uV rms at tt, slow and fast, and the model stood within 0.0228, 0.0094 and 0.0745 mV of the transistors at code 15 with the half unit, at most 1 mV. The planted DAC fault (bit 2 with 16 units) took it to 2.42 to 2.90 mV.
+
+`make model_yield` (`runs/model_yield.log`, model fitted at each corner, seeds from the CI run of 19:33 UTC) calibrated a thousand draws of HBT area, R2/R1 and mirror ratio at the kit's sigmas with the logic's search. No part exceeded 80 ppm/C or 1 mV of state difference at any corner, and mean plus three sigma of the drift was 43.3, 55.1 and 49.5 ppm/C at tt, slow and fast. The model spreads the output at 27 C by 6.14 mV sigma against 4.98 to 5.00 mV over the ten transistor seeds of each corner, and the drift by 7.1 to 10.0 ppm/C sigma against 5.0 to 9.3. Both ratios (1.23, and 1.06 to 1.42) lie inside the 0.73 to 1.65 that ten seeds leave open at 90% confidence, so the two agree as far as ten seeds can tell. The model leaves out the mismatch of every device but the HBTs, the resistor strings and Ma and Mb, and draws no comparator noise, so its state difference is the rounding alone.
+
+### Calibration logic
+
+`make flow` runs the kit's stock OpenROAD flow on `cal_ctrl` (settings in `flow/`): slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 2 MHz clock with a 5% derate on cells and nets, clock tree clusters of 8, tracks at 0.48 and 0.42 um and fill without decap cells. In the CI run detailed routing left no violation, the worst slack was 0.3218 ns at the slow corner and 0.1063 ns at the fast one (both hold), the core area was 6,363 um^2 in a die of 13,425 um^2, and OpenROAD's report gave 5.84 uW for the logic at the typical corner with an input activity of 0.1, which the datasheet adds to the supply current as 4.9 uA, an estimate.
+
+The logic bench (`benches/logic.py`) runs `tests/logic/cal_ctrl_tb.sv` in Icarus against a behavioural core and comparator that follow the model's equations: 132 calibrations, among them every mismatch from -15.5 to +15.5 LSB in quarter-LSB steps, both signs, `rdy` after the time-out, both rails and a reset in the middle of a search. It found no failure, and the largest residual was 0.5 LSB. The reset test (`tests/logic/cal_ctrl_reset_tb.sv`) holds `rst_n` low with every input unknown and then known, and found no unknown output.
+
+### Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project. All four were caught in the CI run.
+
+| fault | slip | caught by |
+|---|---|---|
+| `tests/faults/layout_short.patch` | the two Q2 columns of the drawn array take the Q1 collector bus | LVS of the core (`signoff/core.toml`) |
+| `tests/faults/vcp_diode_width.patch` | the vcp diode of the bias block typed ten times too wide | `saturation`, -207.4 to -319.7 mV against at least 50 |
+| `tests/faults/dac_bit2_weight.patch` | bit 2 of the trim DAC pasted with the sixteen units of bit 4 | `model_agreement`, 2.42 to 2.90 mV against at most 1 |
+| `tests/faults/logic_half_late.patch` | the half unit switched on with `done` instead of the check phase | `logic_bench`, 2442 failed checks |
+
 ## Interface
 
 | pin | direction | supply | function |
@@ -142,7 +172,7 @@ The spread of `vbg` at 27 C over ten seeds at tt is 4.98 mV sigma around 1.0663 
 
 `rst_n` must stay low until AVDD has reached 3.0 V. A release during a slow supply ramp can run the search on a core without headroom and keep a wrong code: in the 1 ms ramp with `rst_n` released at 1 us (`make long`, tt, schematic, `runs/long.log`) the search ran with AVDD near 1.8 V and ended at code 0 with `error` high, while the same ramp with `rst_n` released at 3.0 V ended at code 15 with 0.193 mV between the states.
 
-The calibration waits for `rdy` (vbg above 0.73 to 0.85 V), then 40 cycles, then searches the five bits MSB first. Each bit is tried with the preamplifier in auto-zero in state A, then the mirror swaps to state B and the latch decides. After the search the half unit is switched on, the final code is held 6 cycles in A and 6 in B (the check phase the powerup bench reads), and `done` rises about 82 us after the end of a 10 us supply ramp.
+The calibration waits for `rdy` (vbg above 0.73 to 0.85 V), then 40 cycles, then searches the five bits MSB first. Each bit is tried with the preamplifier in auto-zero in state A, then the mirror swaps to state B and the latch decides. After the search the half unit is switched on, the final code is held 6 cycles in A, 6 in B and 6 in A again (the check phase the powerup bench reads), and `done` rises about 71 us after the end of a 10 us supply ramp (82.0 us into the powerup run at tt).
 
 The kit's HBT and resistor mismatch gives `vbg` a spread of about 5 mV sigma at 27 C, mostly PTAT, which the mirror swap does not see. Q2 has 16 unit npn13G2 instances and Q1 has 128, and R1 and R2 are strings of 12 and 45 rsil units, each its own instance, so that this tilt stays near 3 mV per sigma over the temperature range (doc/notes/hbt_array.md). The row `drift_mismatch` holds the drift of ten seeds at every corner.
 
@@ -155,20 +185,27 @@ Two commands do all the set-up on a fresh machine with the IHP SG13G2 kit in `$P
 
 `make layout` draws the core with `layout/core.py` into `build/gds/core.gds`, building the kit's MOS PCells under KLayout on the way, extracts it with `signoff extract` and writes the copy that every bench simulates (`build/extracted/core_sim.spice`, signoff's extraction without the shorted dummy devices and with the HBTs' self-heating off, see `doc/notes/extracted_dummies.md` and `doc/notes/calibration_stall.md`). `make rules` runs `layout/rules.py` on the core for LU.b and the wide-metal spacing rules.
 
+Other make targets:
+
+- `make flow` runs the kit's stock OpenROAD flow on `cal_ctrl` (`flow/`) into `build/flow` and prints the flow bench's figures.
+- `make model` compiles `model/norcab.va` with OpenVAF into `build/model/norcab.osdi`.
+
 Runs too long for CI are make targets whose record, failures too, is committed:
 
 - `make long` runs the 1 ms supply ramps with DVDD first (`runs/long.toml`, about 35 minutes at tt) into `runs/long.log`.
 - `make crossings` runs each block's shortest bench at four crossings of the ranges (`runs/crossings.toml`) into `runs/crossings.log`.
+- `make dac_transfer` runs the state difference at every trim code at tt (`runs/dac.toml`) into `runs/dac_transfer.log`.
+- `make model_yield SEEDS=FOLDER` runs the model bench at each corner and draws a thousand parts through the fitted model, beside the drift seeds of the signoff run in FOLDER (`runs/model_yield.log`).
 
-`python3 scripts/plots.py SPEC` draws the datasheet plots in `doc/` from the waveforms of a `signoff run`, and `python3 scripts/seeds.py SPEC` prints the table of seeds below. `make layout_plot` draws `doc/core_layout.png`.
+`python3 scripts/plots.py SPEC LABEL` draws the datasheet plots in `doc/` from the waveforms of a `signoff run`, `python3 scripts/datasheet.py SPEC LABEL` writes the datasheet's tables from its figures, and `python3 scripts/seeds.py SPEC` prints the table of seeds below. `make layout_plot` draws `doc/core_layout.png`.
 
 `.ci/run` installs the Python packages (pytest, numpy, scipy, matplotlib and gdstk from PyPI), calls `make test` and prints its wall time and the CPU time of everything it ran. It fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, KLayout with its Python module (`$PYTHON_EXE`), Magic and netgen for signoff's extraction, and the kit. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, OpenVAF, OpenROAD with its flow scripts in `$FLOW_HOME` and Yosys with read_slang, KLayout with its Python module (`$PYTHON_EXE`), Magic and netgen for signoff's extraction, and the kit. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ### Run time of CI
 
-The CI run that the tables quote (2026-12-25, started 16:45 UTC from a clean clone, empty HOME, 8 cores) took 31 minutes 8 seconds from start to end, of which `make test` took 1867 s. Its last lines were SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/norcab.toml`. The CPU time of everything it ran was 226.2 minutes (user and system, from `times` in `.ci/run`), so a machine of 2 cores would need at least 113 minutes. Both miss their aims: the wall time is 68 s over 30 minutes, and the CPU sum is 26 minutes over 200 (113 instead of 100 minutes on 2 cores). The 66 calibration transients of the powerup and drift benches take most of it (85 and 100 minutes of CPU when their seeds were run alone with `signoff sim` on the same day), and four drift runs at the slow corner ran their calibration twice (doc/notes/calibration_stall.md). A second clean-clone run of the same sources less two comment and naming changes (started 17:19 UTC) gave the same figures in 29 minutes 22 seconds with 211 minutes of CPU, still over 200. The miss is listed in `signoff/pending`.
+The CI run that the tables quote (2026-12-25, started 19:33 UTC from a clean clone, empty HOME, 8 cores) took 30 minutes 2 seconds from start to end, of which `make test` took 1801 s. Its last lines were SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/norcab.toml`. The CPU time of everything it ran was 199.5 minutes (user and system, from `times` in `.ci/run`), so a machine of 2 cores would need at least 100 minutes. The CPU sum meets its aim of 200 minutes, and the wall time misses 30 minutes by 2 seconds, which `signoff/pending` lists. The 66 calibration transients of the powerup and drift benches take most of it (85 and 100 minutes of CPU when their seeds were run alone with `signoff sim` earlier that day). Two ways to cut the drift bench were tried and not taken (doc/notes/powerup_runtime.md).
 
 ## Layout of the sources
 
@@ -176,14 +213,17 @@ The CI run that the tables quote (2026-12-25, started 16:45 UTC from a clean clo
 |---|---|
 | `spice/` | one hand-written subcircuit per block (the unit HBTs and rsil units of `core.spice` are typed out by `scripts/core_array.py`), and the top level `norcab.spice` with the logic link `cal_ctrl.spice` |
 | `rtl/cal_ctrl.sv` | calibration logic |
+| `model/norcab.va` | Verilog-A model of the output against code, state, supply and temperature |
+| `flow/` | settings, constraints and hooks of the stock OpenROAD flow for `cal_ctrl` |
 | `layout/` | `core.py` (the core drawn with gdstk), `rules.py` (LU.b and wide-metal spacing), `extracted.py` (the simulated copy of the extraction), `plot.py`, and `extract.toml` for `signoff extract` |
 | `benches/` | sign-off benches (plain decks and command benches), hand-run unit decks and their copies for the crossings in `benches/unit/` |
-| `norcab/` | measurement code (loop gain, box drift, settling, averaging, saturation margin), ngspice runs and device look-up for command benches, the static reference fixture |
+| `norcab/` | measurement code (loop gain, box drift, settling, averaging, saturation margin, DAC linearity, step pole, decision noise), the model's equations, fit and search, the flow's report parsing, ngspice runs and device look-up for command benches, the static reference fixture |
 | `scripts/gmid.py` | gm/ID tables of the kit's hv and lv MOS, written to `sizing/` (generated files) |
 | `scripts/core_ratio.py` | R2/R1 study on the full HBT model at the final array, written to `doc/core_ratio_table.md` |
-| `scripts/plots.py`, `scripts/seeds.py` | datasheet plots and the table of seeds from a signoff run |
-| `runs/` | configurations and records of the runs outside CI (`make long`, `make crossings`) |
+| `scripts/plots.py`, `scripts/datasheet.py`, `scripts/seeds.py` | datasheet plots, the datasheet's tables and the table of seeds from a signoff run |
+| `scripts/model_yield.py` | a thousand mismatch draws through the fitted model, beside the transistor seeds |
+| `runs/` | configurations and records of the runs outside CI (`make long`, `make crossings`, `make dac_transfer`, `make model_yield`) |
 | `signoff/` | sign-off configurations (`norcab.toml`, `core.toml`), the copied lock, the pending list |
-| `mk/` | make rules of the logic, the layout and the crossings |
+| `mk/` | make rules of the logic, the layout, the crossings, the flow, the DAC transfer and the model |
 | `tests/` | unit tests; inputs written for them in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, design notes and plots |
