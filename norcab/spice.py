@@ -76,7 +76,7 @@ def nodeset(voltages, skip=("avdd", "dvdd", "vss", "0")):
     return "\n".join(lines)
 
 
-def settle(folder, header, netlist, circuit, stop_us=40.0, name="settle"):
+def settle(folder, header, netlist, circuit, stop_us=30.0, name="settle"):
     """Power the circuit up by its own ramp (uic) and return the node voltages at the end."""
     start = stop_us - 0.2
     text = (f"* {name}\n{header}\n{netlist}\n{circuit}\n"

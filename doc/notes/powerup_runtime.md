@@ -18,3 +18,5 @@ KLU was taken back out of the powerup deck, and so out of the drift bench's cali
 With the drawn core each time point costs about 10 ms of CPU, and the clock edges still set most of the time points: 0 to 10 us of a powerup run, with the supply ramp and the clock only, takes about 1,850 of the 18,600 points. A 250 ns largest step, 10 ns clock edges or trtol changed the count of a 30 us piece by less than 10%.
 
 Fourth round (signoff sim drift at tt and slow, nominal, 2026-12-25, after the model, logic and flow benches were added and CI was expected near 234 minutes of CPU). The drift bench's calibration run at reltol 1e-4 stopped with `Timestep too small` at 43 us at tt with each of its largest steps (50, 40 and 30 ns), so it stays at 1e-5. KLU in the calibration run gave the same figures to the last digit (tt: code 15, 13.67 ppm/C, 0.0089 mV of draw agreement; slow: 21.84 ppm/C) in 129 s against 142 s with the default solver at tt, a saving of 9%. With three stalls in 66 runs seen before, each of which would cost most of a run again, that was not taken.
+
+The settling transient that gives every static bench its nodeset now stops at 30 us instead of 40 us (start-up ends by 24 us at every corner). The loop bench, which settles six times, went from about 140 to 105 s at slow, and the loop, drift, noise and supply rejection benches gave the same figures to the last printed digit at slow and fast (signoff sim, 2026-12-25).
