@@ -45,6 +45,8 @@ The figures below come from the CI run of 2026-12-25 from a clean clone (`.ci/ru
 
 The logic and flow rows run once, in Icarus and in the stock OpenROAD flow with its own slow and fast Liberty corners.
 
+The supply current leaves out the logic, which runs in d_cosim. The flow's power report gives 5.84 uW for the routed logic at 2 MHz at the typical corner, 4.9 uA from 1.2 V, so the supply current after calibration is about 43.0 uA at tt, an estimate (doc/datasheet.md).
+
 | mismatch row, 10 seeds at each corner | limit | tt | slow | fast |
 |---|---|---|---|---|
 | state difference (mV) | at most 1 mV | 0.0884 to 0.488 (10) | 0.0784 to 0.467 (10) | 0.0228 to 0.59 (10) |
