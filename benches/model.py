@@ -27,11 +27,9 @@ SETTLE_US = 30.0
 
 
 def circuit(code, half, swap, supply, ramp=False):
-    """The static reference with its supply and bit levels written in as numbers for one case."""
+    """The static reference with its supply and bit levels at this case's own AVDD."""
     source = f"vavdd avdd 0 dc {supply}" + (f" pwl(0 0 1u 0 11u {supply})" if ramp else "")
-    text = fixture.reference(swap, code, supply=source, half=bool(half))
-    text = re.sub(r"\{(\d)\*vdd\}", lambda match: f"{int(match.group(1)) * supply:g}", text)
-    return text.replace("{vdd}", f"{supply:g}")
+    return fixture.reference(swap, code, supply=source, half=bool(half), high=f"{supply:g}")
 
 
 def sweep_lines(tag, probe="v(vbg)"):
