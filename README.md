@@ -207,7 +207,7 @@ The project needs `signoff`, the sign-off command installed on these machines, t
 
 ### Run time of CI
 
-The CI run that the tables quote (2026-12-25, started 19:33 UTC from a clean clone, empty HOME, 8 cores) took 30 minutes 2 seconds from start to end, of which `make test` took 1801 s. Its last lines were SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/norcab.toml`. The CPU time of everything it ran was 199.5 minutes (user and system, from `times` in `.ci/run`), so a machine of 2 cores would need at least 100 minutes. The settling transients of the static benches were then cut from 40 to 30 us, which took the loop bench from about 140 to 105 s, and a second clean-clone run (started 20:25 UTC) gave the same figures and verdicts in 30 minutes 22 seconds with 206.2 minutes of CPU. The spread between the two runs is larger than the cut. Both miss the 30 minute aim by seconds, and the second also misses the 200 minutes of CPU, which `signoff/pending` lists. The 66 calibration transients of the powerup and drift benches take most of the time (85 and 100 minutes of CPU when their seeds were run alone with `signoff sim` earlier that day). Two ways to cut the drift bench were tried and not taken (doc/notes/powerup_runtime.md).
+The CI run that the tables quote (2026-12-25, started 19:33 UTC from a clean clone, empty HOME, 8 cores) took 30 minutes 2 seconds from start to end, of which `make test` took 1801 s. Its last lines were SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/norcab.toml`. The CPU time of everything it ran was 199.5 minutes (user and system, from `times` in `.ci/run`), so a machine of 2 cores would need at least 100 minutes. The settling transients of the static benches were then cut from 40 to 30 us, which took the loop bench from about 140 to 105 s, and a second clean-clone run (started 20:25 UTC) gave the same figures and verdicts in 30 minutes 22 seconds with 206.2 minutes of CPU. A third run (started 21:00 UTC, from a clone in /tmp with no lock beside it, after one change to the fixture that left the model bench's figures the same) took 29 minutes 56 seconds with 202.1 minutes of CPU and gave the same verdicts. The spread between the runs is larger than the cut, so neither aim holds with margin, which `signoff/pending` lists. The 66 calibration transients of the powerup and drift benches take most of the time (85 and 100 minutes of CPU when their seeds were run alone with `signoff sim` earlier that day). Two ways to cut the drift bench were tried and not taken (doc/notes/powerup_runtime.md).
 
 ## Layout of the sources
 
