@@ -18,7 +18,7 @@ logic: build/cal_ctrl.vvp
 tables:
 	$(PYTHON) scripts/gmid.py
 
-sim: logic
+sim: logic layout
 	$(SIGNOFF) sim signoff/norcab.toml powerup --corner tt --samples 0 | tee build/sim.log
 	@grep -E "final_code|vbg_v|difference_mv|done_us|error_level" build/signoff/norcab.sim.powerup/spec/powerup/tt/post.log
 

@@ -10,14 +10,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from norcab import fixture, spice, waves  # noqa: E402
+from norcab import calibration, fixture, spice, waves  # noqa: E402
 from norcab.measure import MeasureError, average, box_drift_ppm  # noqa: E402
 
 CALIBRATION_TEMP = 27
 
-# done rises near 82 us; the run stops 13 us later, since the drift needs only the held code
-# and the settled output, and the rest of the powerup deck's 130 us costs CPU time
-CALIBRATION_STOP_US = 95
+# done rises near 80 us at tt, and the output is read over the last 5 us
+CALIBRATION_STOP_US = 86
 CALIBRATION_STEPS_NS = (50, 40, 30)
 
 SWEEP = """.options method=gear reltol=1e-5
@@ -27,24 +26,6 @@ dc temp {start} {stop} {step}
 wrdata {name}.txt v(vbg)
 .endc
 """
-
-
-def whole_circuit(folder, step_ns=50):
-    """The powerup deck with the top level and its logic written in, for a run outside the sign-off deck reader."""
-    deck = (ROOT / "benches/powerup.sp").read_text().split("\n", 1)[1]
-    top = (ROOT / "spice/norcab.spice").read_text()
-    # ngspice lowers the case of a path in sim_args, so the compiled logic is linked into the run folder
-    image = folder / "cal_ctrl.vvp"
-    image.unlink(missing_ok=True)
-    image.symlink_to(ROOT / "build/cal_ctrl.vvp")
-    logic = (ROOT / "spice/cal_ctrl.spice").read_text().replace("$ROOT/build/cal_ctrl.vvp", "./cal_ctrl.vvp")
-    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    top = top.replace(".include cal_ctrl.spice", f".include {stdcells}\n{logic}")
-    deck = deck.replace(".include ../spice/norcab.spice", top)
-    deck, count = re.subn(r"(?im)^tran 50n 130u uic$", f"tran {step_ns}n {CALIBRATION_STOP_US}u uic", deck)
-    if count != 1:
-        raise MeasureError("the powerup deck has no single tran line of 130 us to shorten")
-    return re.sub(r"(?im)^\.end\s*$", "", deck)
 
 
 def at_temperature(header, temp):
@@ -58,7 +39,7 @@ def main():
     # the powerup deck ran (doc/notes/calibration_stall.md); another largest step lands elsewhere
     for step_ns in CALIBRATION_STEPS_NS:
         try:
-            spice.run(folder, f"calibrate-{step_ns}ns", f"* calibration at {CALIBRATION_TEMP} C\n{calibrate}\n{netlist}\n{whole_circuit(folder, step_ns)}", minutes=25)
+            spice.run(folder, f"calibrate-{step_ns}ns", f"* calibration at {CALIBRATION_TEMP} C\n{calibrate}\n{netlist}\n{calibration.whole_circuit(folder, CALIBRATION_STOP_US, step_ns)}", minutes=25)
             break
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or step_ns == CALIBRATION_STEPS_NS[-1]:

@@ -15,14 +15,18 @@ vdvdd dvdd_s 0 {dvdd}
 rdvdd dvdd_s dvdd 2
 cdvdd dvdd 0 100p
 
-* clock 2 MHz and reset released at 1 us, through 1 kohm with 1 ns edges; the clock stops
-* after 180 cycles (90 us), 8 us after done, as a system may stop it once calibrated.
-* Each clock edge costs time points, so the idle tail without edges cuts the run time
-* (doc/notes/powerup_runtime.md)
-vclk clk_s 0 pulse(0 {dvdd} 0 1n 1n 249n 500n 180)
+* clock 2 MHz through 1 kohm with 1 ns edges; it stops after 200 cycles (100 us), after done
+* at every corner, as a system may stop it once calibrated, because each edge costs time points
+.param clock_cycles = 200
+vclk clk_s 0 pulse(0 {dvdd} 0 1n 1n 249n 500n {clock_cycles})
 rclk clk_s clk 1k
-vrst rst_s 0 pwl(0 0 1u 0 1.005u {dvdd})
+
+* reset released once avdd has reached 3.0 V
+.param trst = {1u + 10u*min(3.0/vdd, 1)}
+vrst rst_s 0 pwl(0 0 {trst} 0 {trst + 5n} {dvdd})
 rrst rst_s rst_n 1k
+
+.include logic_supply.inc
 
 xdut avdd dvdd 0 clk rst_n vbg done error norcab
 
@@ -30,11 +34,11 @@ xdut avdd dvdd 0 clk rst_n vbg done error norcab
 cload vbg 0 10p
 
 .control
-save v(vbg) v(done) v(error) v(xdut.swap) v(xdut.az) v(xdut.strobe) v(xdut.rdy) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.half) v(xdut.xcore.c1) v(xdut.xcore.c2) v(avdd) i(vavdd) i(vdvdd)
+save v(vbg) v(clk) v(done) v(error) v(xdut.swap) v(xdut.az) v(xdut.strobe) v(xdut.rdy) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.half) v(xdut.xcore.c1) v(xdut.xcore.c2) v(avdd) i(vavdd) i(vdvdd)
 tran 50n 130u uic
 set wr_singlescale
 set wr_vecnames
-wrdata powerup.txt v(vbg) v(done) v(error) v(xdut.swap) v(xdut.az) v(xdut.strobe) v(xdut.rdy) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.half) v(xdut.xcore.c1) v(xdut.xcore.c2) v(avdd) i(vavdd) i(vdvdd)
+wrdata powerup.txt v(vbg) v(clk) v(done) v(error) v(xdut.swap) v(xdut.az) v(xdut.strobe) v(xdut.rdy) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.half) v(xdut.xcore.c1) v(xdut.xcore.c2) v(avdd) i(vavdd) i(vdvdd)
 .endc
 
 .end

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from norcab.measure import MeasureError, average, settling_time  # noqa: E402
+from norcab.measure import MeasureError, average, settling_time, whole_cycles  # noqa: E402
 from norcab import waves  # noqa: E402
 
 RAMP_END = 11e-6
@@ -16,12 +16,10 @@ CYCLE = 500e-9
 WINDOW = 0.5e-6
 
 
-def main(folder, table="powerup", start=RAMP_END):
-    """Print the figures of one run; settle_us counts from start (the end of the supply ramp)."""
-    data = waves.read_table(folder / f"{table}.txt")
+def calibration(data, dvdd):
+    """Time of done, final code, error level, and the state difference (B minus A) in the check phase and in the first trial."""
     time = data["time"]
     vbg = data["v(vbg)"]
-    dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.2"))
     half_rail = dvdd / 2
     done_rise = waves.edges(time, data["v(done)"], half_rail, rising=True)
     if not done_rise:
@@ -30,14 +28,28 @@ def main(folder, table="powerup", start=RAMP_END):
     swap_rise = waves.edges(time, data["v(xdut.swap)"], half_rail, rising=True, before=done_at)
     swap_fall = waves.edges(time, data["v(xdut.swap)"], half_rail, rising=False, before=done_at)
     if len(swap_rise) < 6 or len(swap_fall) < 6:
-        raise MeasureError(f"the search and check phase swapped {len(swap_rise)} times, not 6")
+        raise MeasureError(f"the search and check phase swapped {len(swap_rise)} times, not 6 or more")
 
     def level(at):
         return average(time, vbg, at - WINDOW, at)
 
-    check_a, check_b = level(swap_rise[-1]), level(swap_fall[-1])
-    first_a, first_b = level(swap_rise[0]), level(swap_fall[0])
-    az_fall = waves.edges(time, data["v(xdut.az)"], half_rail, rising=False, before=swap_rise[0])
+    end = time[-1]
+    code = sum(int(np.interp(end, time, data[f"v(xdut.t{k})"]) > half_rail) << k for k in range(5))
+    error = int(np.interp(end, time, data["v(error)"]) > half_rail)
+    check = level(swap_fall[-1]) - level(swap_rise[-1])
+    before = level(swap_fall[0]) - level(swap_rise[0])
+    return done_at, code, error, check, before
+
+
+def figures(data, dvdd, start=RAMP_END):
+    """Figures of one run as printed, in order; settle_us counts from start (the end of the supply ramp)."""
+    time = data["time"]
+    vbg = data["v(vbg)"]
+    half_rail = dvdd / 2
+    done_at, code, error, check, before = calibration(data, dvdd)
+
+    first_swap = waves.edges(time, data["v(xdut.swap)"], half_rail, rising=True)[0]
+    az_fall = waves.edges(time, data["v(xdut.az)"], half_rail, rising=False, before=first_swap)
     if not az_fall:
         raise MeasureError("auto-zero was never released before the first swap")
     msb_start = az_fall[-1] - 6 * CYCLE
@@ -46,23 +58,32 @@ def main(folder, table="powerup", start=RAMP_END):
     end = time[-1]
     final = average(time, vbg, end - 10e-6, end)
     vbg_settle = start + settling_time(time, vbg, final, 1e-3 * final, start=start)
-    supply = -(data["i(vavdd)"] + data["i(vdvdd)"])
-    supply_ua = average(time, supply, done_at + 5e-6, end) * 1e6
-    code = sum(int(np.interp(end, time, data[f"v(xdut.t{k})"]) > half_rail) << k for k in range(5))
-    error = np.interp(end, time, data["v(error)"]) > half_rail
+    # the logic draws its charge at each clock edge, so dvdd is averaged over whole cycles while the clock runs
+    clock_start, clock_stop = whole_cycles(waves.edges(time, data["v(clk)"], half_rail), done_at + CYCLE)
+    supply_ua = 1e6 * (average(time, -data["i(vavdd)"], done_at + 5e-6, end)
+                       + average(time, -data["i(vdvdd)"], clock_start, clock_stop))
     collector = max(data["v(xdut.xcore.c1)"].max(), data["v(xdut.xcore.c2)"].max())
 
-    print(f"final_code = {code}")
-    print(f"error_level = {int(error)}")
-    print(f"done_us = {done_at * 1e6:.3f}")
-    print(f"difference_mv = {abs(check_b - check_a) * 1e3:.4f}")
-    print(f"difference_signed_mv = {(check_b - check_a) * 1e3:.4f}")
-    print(f"difference_before_mv = {abs(first_b - first_a) * 1e3:.4f}")
-    print(f"msb_drift_mv = {msb_drift * 1e3:.4f}")
-    print(f"settle_us = {(max(done_at, vbg_settle) - start) * 1e6:.3f}")
-    print(f"supply_ua = {supply_ua:.3f}")
-    print(f"vbg_v = {final:.5f}")
-    print(f"collector_max_v = {collector:.4f}")
+    return [
+        f"final_code = {code}",
+        f"error_level = {error}",
+        f"done_us = {done_at * 1e6:.3f}",
+        f"difference_mv = {abs(check) * 1e3:.4f}",
+        f"difference_signed_mv = {check * 1e3:.4f}",
+        f"difference_before_mv = {abs(before) * 1e3:.4f}",
+        f"msb_drift_mv = {msb_drift * 1e3:.4f}",
+        f"settle_us = {(max(done_at, vbg_settle) - start) * 1e6:.3f}",
+        f"supply_ua = {supply_ua:.3f}",
+        f"vbg_v = {final:.5f}",
+        f"collector_max_v = {collector:.4f}",
+    ]
+
+
+def main(folder, table="powerup", start=RAMP_END):
+    """Print the figures of one run."""
+    data = waves.read_table(folder / f"{table}.txt")
+    for line in figures(data, float(os.environ.get("SIGNOFF_DVDD", "1.2")), start):
+        print(line)
 
 
 if __name__ == "__main__":

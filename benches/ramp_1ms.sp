@@ -15,12 +15,15 @@ rdvdd dvdd_s dvdd 2
 cdvdd dvdd 0 100p
 
 * clock 2 MHz through 1 kohm with 1 ns edges, running for the whole run
-vclk clk_s 0 pulse(0 {dvdd} 0 1n 1n 249n 500n)
+.param clock_cycles = 2220
+vclk clk_s 0 pulse(0 {dvdd} 0 1n 1n 249n 500n {clock_cycles})
 rclk clk_s clk 1k
 * rst_n released when avdd reaches 3.0 V (at 910 us for 3.3 V, at the end of the ramp for 3.0 V)
 .param trst={1e-6 + 1e-3 * min(3.0 / vdd, 1)}
 vrst rst_s 0 pwl(0 0 {trst} 0 {trst + 5e-9} {dvdd})
 rrst rst_s rst_n 1k
+
+.include logic_supply.inc
 
 xdut avdd dvdd 0 clk rst_n vbg done error norcab
 
@@ -28,11 +31,11 @@ xdut avdd dvdd 0 clk rst_n vbg done error norcab
 cload vbg 0 10p
 
 .control
-save v(vbg) v(done) v(error) v(xdut.swap) v(xdut.az) v(xdut.strobe) v(xdut.rdy) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.half) v(xdut.xcore.c1) v(xdut.xcore.c2) v(avdd) i(vavdd) i(vdvdd)
+save v(vbg) v(clk) v(done) v(error) v(xdut.swap) v(xdut.az) v(xdut.strobe) v(xdut.rdy) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.half) v(xdut.xcore.c1) v(xdut.xcore.c2) v(avdd) i(vavdd) i(vdvdd)
 tran 50n 1110u uic
 set wr_singlescale
 set wr_vecnames
-wrdata ramp_1ms.txt v(vbg) v(done) v(error) v(xdut.swap) v(xdut.az) v(xdut.strobe) v(xdut.rdy) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.half) v(xdut.xcore.c1) v(xdut.xcore.c2) v(avdd) i(vavdd) i(vdvdd)
+wrdata ramp_1ms.txt v(vbg) v(clk) v(done) v(error) v(xdut.swap) v(xdut.az) v(xdut.strobe) v(xdut.rdy) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.half) v(xdut.xcore.c1) v(xdut.xcore.c2) v(avdd) i(vavdd) i(vdvdd)
 .endc
 
 .end

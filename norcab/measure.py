@@ -133,6 +133,21 @@ def worst(values, key=abs):
     return max(values, key=key)
 
 
+def whole_cycles(rising, after):
+    """Start and stop of the window of whole clock cycles from the first rising edge after a time to the last.
+
+    Each end lies half a period before its edge, so a charge drawn at every edge is counted once per cycle.
+    """
+    rising = _finite("rising", rising)
+    if rising.size < 2 or np.any(np.diff(rising) <= 0):
+        raise MeasureError("the clock edges must be two or more and rising in time")
+    period = float(np.median(np.diff(rising)))
+    later = rising[rising > after]
+    if later.size < 2:
+        raise MeasureError(f"the clock has fewer than two rising edges after {after:g} s")
+    return float(later[0] - period / 2), float(later[-1] - period / 2)
+
+
 def saturation_margin(devices):
     """Smallest Vds beyond Vdsat over {name: (vds, vdsat)}, and the device that has it.
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from norcab.measure import (MeasureError, average, box_drift_ppm, dac_linearity, decision_noise, double_injection, half_step,
-                            phase_margin, saturation_margin, settling_time, step_pole, switch_drop, worst)
+                            phase_margin, saturation_margin, settling_time, step_pole, switch_drop, whole_cycles, worst)
 from norcab.waves import edges, read_table
 
 
@@ -98,6 +98,27 @@ def test_average_of_a_ramp_and_a_window_outside():
     assert average(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
     with pytest.raises(MeasureError):
         average(time, time, 0.5, 1.5)
+
+
+def test_whole_cycles_counts_one_charge_per_cycle():
+    # 2.43 pC triangles at each 500 ns edge on 1 uA: 4.86 + 1 uA
+    period, charge = 500e-9, 2.43e-12
+    rising = np.arange(40) * period
+    time = np.sort(np.concatenate([rising, rising + 0.5e-9, rising + 1e-9, rising + period / 2]))
+    current = np.full(time.shape, 1e-6)
+    current[np.isin(time, rising + 0.5e-9)] += 2 * charge / 1e-9
+    start, stop = whole_cycles(rising, 3.1e-6)
+    assert stop - start == pytest.approx(32 * period)
+    assert average(time, current, start, stop) == pytest.approx(charge / period + 1e-6, rel=1e-6)
+
+
+def test_whole_cycles_rejects_garbled_input():
+    with pytest.raises(MeasureError):
+        whole_cycles([1e-6], 0)
+    with pytest.raises(MeasureError):
+        whole_cycles([2e-6, 1e-6, 3e-6], 0)
+    with pytest.raises(MeasureError):
+        whole_cycles([0, 5e-7, 1e-6], 0.9e-6)
 
 
 def test_worst_picks_the_largest_magnitude_in_both_orders():

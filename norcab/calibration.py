@@ -1,0 +1,45 @@
+"""The powerup deck's whole circuit and logic on a steady supply, for command benches."""
+
+import os
+import re
+from pathlib import Path
+
+from .measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# an operating point of the whole circuit with its logic, from nodesets or initial conditions of the
+# settled reference, did not converge (doc/notes/powerup_runtime.md), so each run starts the reference
+# on a fast ramp, which leaves the start-up from a 10 us ramp to the powerup bench
+FAST_RAMP = "pwl(0 0 0.2u 0 1.2u {vdd})"
+
+
+def replace_line(deck, pattern, line):
+    """The deck with the one line that matches pattern replaced, or an error if it is not there once."""
+    deck, count = re.subn(pattern, lambda match: line, deck, flags=re.I | re.M)
+    if count != 1:
+        raise MeasureError(f"the powerup deck has {count} lines matching {pattern}, not one")
+    return deck
+
+
+def whole_circuit(folder, stop_us, step_ns=50, supply=FAST_RAMP, ripple=None, clock_cycles=None):
+    """The powerup deck with avdd up in 1 us and rst_n released at 3.0 V; ripple is an expression of a
+    voltage in series with the supply, for a behavioural source."""
+    deck = (ROOT / "benches/powerup.sp").read_text().split("\n", 1)[1]
+    top = (ROOT / "spice/norcab.spice").read_text()
+    # ngspice lowers the case of a path in sim_args, so the compiled logic is linked into the run folder
+    image = folder / "cal_ctrl.vvp"
+    image.unlink(missing_ok=True)
+    image.symlink_to(ROOT / "build/cal_ctrl.vvp")
+    logic = (ROOT / "spice/cal_ctrl.spice").read_text().replace("$ROOT/build/cal_ctrl.vvp", "./cal_ctrl.vvp")
+    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    top = top.replace(".include cal_ctrl.spice", f".include {stdcells}\n{logic}")
+    deck = replace_line(deck, r"^\.include \.\./spice/norcab\.spice$", top)
+    deck = replace_line(deck, r"^\.include logic_supply\.inc$", (ROOT / "benches/logic_supply.inc").read_text())
+    source = f"vavdd avdd_s 0 {supply}" if ripple is None else f"vavdd avdd_r 0 {supply}\nbripple avdd_s avdd_r v = {ripple}"
+    deck = replace_line(deck, r"^vavdd avdd_s 0 pwl\(.*\)$", source)
+    deck = replace_line(deck, r"^\.param trst = .*$", ".param trst = {0.2u + 1u*min(3.0/vdd, 1)}")
+    if clock_cycles is not None:
+        deck = replace_line(deck, r"^\.param clock_cycles = .*$", f".param clock_cycles = {clock_cycles}")
+    deck = replace_line(deck, r"^tran 50n 130u uic$", f"tran {step_ns}n {stop_us}u uic")
+    return re.sub(r"(?im)^\.end\s*$", "", deck)

@@ -100,7 +100,7 @@ The noise in one decision (`decision_noise`) is an estimate from `.noise` of the
 
 ## Mismatch and yield
 
-The mirror swap removes the mirror mismatch only. The kit draws 10% of emitter area for each npn13G2 instance, so the output spreads by about 5 mV sigma at 27 C, proportional to absolute temperature, and its drift spreads with it. The Verilog-A model repeats the calibration over a thousand draws of HBT area, resistor ratio and mirror ratio at the kit's sigmas (`make model_yield`, `runs/model_yield.log`, model fitted at each corner, seeds from the CI run of 2026-12-25 at 19:33 UTC). No draw exceeded 80 ppm/C or 1 mV of state difference at any corner, and the mean plus three sigma of the drift was 43.3 ppm/C at tt, 55.1 at slow and 49.5 at fast. The model spreads the output at 27 C by 6.14 mV sigma against 4.98 to 5.00 mV over the ten transistor seeds of each corner, a ratio of 1.23, inside the 0.73 to 1.65 that ten seeds leave open at 90% confidence. The model's state difference is the rounding of the search alone, without comparator offset or noise.
+The mirror swap removes the mirror mismatch only. The kit draws 10% of emitter area for each npn13G2 instance, so the output spreads by about 5 mV sigma at 27 C, proportional to absolute temperature, and its drift spreads with it. The Verilog-A model repeats the calibration over a thousand draws of HBT area, resistor ratio and mirror ratio at the kit's sigmas (`make model_yield`, `runs/model_yield.log`, model fitted at each corner, seeds from the CI run of 2026-12-25 at 19:33 UTC). No draw exceeded 80 ppm/C or 1 mV of state difference at any corner, and the mean plus three sigma of the drift was 43.3 ppm/C at tt, 55.1 at slow and 49.5 at fast. The model spreads the output at 27 C by 6.14 mV sigma against 4.98 to 5.00 mV over the ten transistor seeds of each corner, a ratio of 1.23, inside the 0.73 to 1.65 that ten seeds leave open at 90% confidence. The model's state difference is the rounding of the search alone, without comparator offset or noise, so it cannot exceed half an LSB, and the yield says nothing about the state difference. The powerup bench's seeds and the ripple bench give that.
 
 ## Verilog-A model
 
