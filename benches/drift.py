@@ -15,8 +15,9 @@ from norcab.measure import MeasureError, average, box_drift_ppm  # noqa: E402
 
 CALIBRATION_TEMP = 27
 
-# done rises near 80 us at tt, and the output is read over the last 5 us
-CALIBRATION_STOP_US = 86
+# done rises near 80 us at tt and stops the clock, after which time points are few; the output is
+# read over the last 5 us
+CALIBRATION_STOP_US = 92
 CALIBRATION_STEPS_NS = (50, 40, 30)
 
 SWEEP = """.options method=gear reltol=1e-5

@@ -26,7 +26,7 @@ HARMONICS = range(1, 9)
 # two decisions are enough to find the decision period and the instants of release and strobe
 TIMING_STOP_US = 40
 
-# room for one rerun: done near 127 us with a rerun, so the clock runs to 132 us
+# room for one rerun, done near 130 us; the clock stops at done
 STOP_US = 135
 CLOCK_CYCLES = 264
 
