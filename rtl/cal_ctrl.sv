@@ -2,7 +2,7 @@
 
 module cal_ctrl #(
     parameter int TIMEOUT_CYCLES = 256,
-    parameter int TAIL_CYCLES = 40,
+    parameter int TAIL_CYCLES = 20,
     parameter int AZ_CYCLES = 6,
     parameter int RELEASE_CYCLES = 1,
     parameter int SETTLE_CYCLES = 6,
@@ -22,12 +22,13 @@ module cal_ctrl #(
     output logic       error
 );
 
-    // phase boundaries within one bit
+    // phases of one decision, search bit or bracket side
     localparam int RELEASE_START = AZ_CYCLES;
     localparam int SETTLE_START = RELEASE_START + RELEASE_CYCLES;
     localparam int STROBE_PHASE = SETTLE_START + SETTLE_CYCLES;
     localparam int DECIDE_PHASE = STROBE_PHASE + 1;
 
+    // check phase and final settle
     localparam int CHECK_B_START = CHECK_CYCLES;
     localparam int CHECK_A_START = 2 * CHECK_CYCLES;
     localparam int CHECK_LAST = 3 * CHECK_CYCLES - 1;
@@ -39,14 +40,22 @@ module cal_ctrl #(
         WAIT_RDY,
         TAIL,
         SEARCH,
+        BRACKET,
         CHECK,
         FINISHED
     } state_t;
 
-    state_t state, state_next;
+    // plain bits keep yosys from extracting the state machine, whose recoding keeps
+    // only the reachable states and would drop the decode of the unused encodings
+    (* fsm_encoding = "none" *) logic [2:0] state;
+    logic [2:0] state_next;
     logic [COUNT_BITS-1:0] count, count_next;
     logic [2:0] bit_index, bit_index_next;
     logic [4:0] code, code_next;
+    logic upper, upper_next;
+    logic missed, missed_next;
+    logic rerun, rerun_next;
+    logic bracket_missed;
     logic error_next;
 
     logic rdy_meta, rdy_sync;
@@ -63,15 +72,22 @@ module cal_ctrl #(
         end
     end
 
+    // code - 1 must read too low and code + 2 too high
+    assign bracket_missed = upper ? cmp_held : !cmp_held;
+
     // sequence
     always_comb begin
         state_next = state;
         count_next = count + 1'b1;
         bit_index_next = bit_index;
         code_next = code;
+        upper_next = upper;
+        missed_next = missed;
+        rerun_next = rerun;
         error_next = error;
 
         case (state)
+            // wait for rdy
             WAIT_RDY: begin
                 if (count == COUNT_BITS'(TIMEOUT_CYCLES - 1)) begin
                     count_next = count;
@@ -83,6 +99,7 @@ module cal_ctrl #(
                 end
             end
 
+            // wait after rdy
             TAIL: begin
                 if (count == COUNT_BITS'(TAIL_CYCLES - 1)) begin
                     state_next = SEARCH;
@@ -92,12 +109,16 @@ module cal_ctrl #(
                 end
             end
 
+            // five bits
             SEARCH: begin
                 if (count == COUNT_BITS'(DECIDE_PHASE)) begin
                     count_next = '0;
                     code_next[bit_index] = cmp_held;
                     if (bit_index == 3'd0) begin
-                        state_next = CHECK;
+                        // the side below is skipped at code 0, the side above from code 30
+                        state_next = BRACKET;
+                        upper_next = code_next == 5'd0;
+                        missed_next = 1'b0;
                     end else begin
                         bit_index_next = bit_index - 1'b1;
                         code_next[bit_index - 1'b1] = 1'b1;
@@ -105,6 +126,32 @@ module cal_ctrl #(
                 end
             end
 
+            // bracket, then a rerun or error on a miss
+            BRACKET: begin
+                if (count == COUNT_BITS'(DECIDE_PHASE)) begin
+                    count_next = '0;
+                    if (!upper && code <= 5'd29) begin
+                        upper_next = 1'b1;
+                        missed_next = missed | bracket_missed;
+                    end else if ((missed | bracket_missed) && !rerun) begin
+                        // rerun from the MSB
+                        state_next = SEARCH;
+                        rerun_next = 1'b1;
+                        bit_index_next = 3'd4;
+                        code_next = 5'b10000;
+                        upper_next = 1'b0;
+                        missed_next = 1'b0;
+                    end else begin
+                        state_next = CHECK;
+                        upper_next = 1'b0;
+                        missed_next = 1'b0;
+                        if (missed | bracket_missed)
+                            error_next = 1'b1;
+                    end
+                end
+            end
+
+            // check phase
             CHECK: begin
                 if (count == COUNT_BITS'(CHECK_LAST)) begin
                     state_next = FINISHED;
@@ -114,8 +161,21 @@ module cal_ctrl #(
                 end
             end
 
-            default: begin
+            // done
+            FINISHED: begin
                 count_next = count;
+            end
+
+            // unused encodings start a fresh calibration, as after reset
+            default: begin
+                state_next = WAIT_RDY;
+                count_next = '0;
+                bit_index_next = 3'd4;
+                code_next = 5'b10000;
+                upper_next = 1'b0;
+                missed_next = 1'b0;
+                rerun_next = 1'b0;
+                error_next = 1'b0;
             end
         endcase
     end
@@ -127,28 +187,38 @@ module cal_ctrl #(
             count <= '0;
             bit_index <= 3'd4;
             code <= 5'b10000;
+            upper <= 1'b0;
+            missed <= 1'b0;
+            rerun <= 1'b0;
             error <= 1'b0;
         end else begin
             state <= state_next;
             count <= count_next;
             bit_index <= bit_index_next;
             code <= code_next;
+            upper <= upper_next;
+            missed <= missed_next;
+            rerun <= rerun_next;
             error <= error_next;
         end
     end
 
-    // the latch holds q after strobe falls, so cmp is taken at the edge that
-    // ends the strobe cycle and used one cycle later to let it resolve.
+    // cmp is taken at the edge that ends the strobe cycle, when the latch has resolved
+    // and holds q after strobe falls, and is used one cycle later.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             cmp_held <= 1'b0;
-        else if (state == SEARCH && count == COUNT_BITS'(STROBE_PHASE))
+        else if ((state == SEARCH || state == BRACKET) && count == COUNT_BITS'(STROBE_PHASE))
             cmp_held <= cmp;
     end
 
     // registered outputs, decoded from the next state
+    logic deciding_next;
+    assign deciding_next = state_next == SEARCH || state_next == BRACKET;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            trim <= 5'b10000;
             half <= 1'b0;
             swap <= 1'b0;
             az <= 1'b1;
@@ -156,19 +226,22 @@ module cal_ctrl #(
             pre_en <= 1'b0;
             done <= 1'b0;
         end else begin
+            // bracket trials
+            if (state_next == BRACKET)
+                trim <= upper_next ? code_next + 5'd2 : code_next - 5'd1;
+            else
+                trim <= code_next;
             half <= state_next == CHECK || state_next == FINISHED;
-            swap <= (state_next == SEARCH && count_next >= COUNT_BITS'(SETTLE_START)
+            swap <= (deciding_next && count_next >= COUNT_BITS'(SETTLE_START)
                      && count_next <= COUNT_BITS'(STROBE_PHASE))
                  || (state_next == CHECK && count_next >= COUNT_BITS'(CHECK_B_START)
                      && count_next < COUNT_BITS'(CHECK_A_START));
-            az <= !(state_next == SEARCH && count_next >= COUNT_BITS'(RELEASE_START)
+            az <= !(deciding_next && count_next >= COUNT_BITS'(RELEASE_START)
                     && count_next <= COUNT_BITS'(STROBE_PHASE));
-            strobe <= state_next == SEARCH && count_next == COUNT_BITS'(STROBE_PHASE);
-            pre_en <= state_next == TAIL || state_next == SEARCH || state_next == CHECK;
+            strobe <= deciding_next && count_next == COUNT_BITS'(STROBE_PHASE);
+            pre_en <= state_next == TAIL || deciding_next || state_next == CHECK;
             done <= state_next == FINISHED;
         end
     end
-
-    assign trim = code;
 
 endmodule
