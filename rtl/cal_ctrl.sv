@@ -45,8 +45,8 @@ module cal_ctrl #(
         FINISHED
     } state_t;
 
-    // plain bits keep yosys from extracting the state machine, whose recoding keeps
-    // only the reachable states and would drop the decode of the unused encodings
+    // plain bits keep yosys from extracting and re-encoding the state machine from its
+    // reachable states, which would lose the decode of the unused encodings
     (* fsm_encoding = "none" *) logic [2:0] state;
     logic [2:0] state_next;
     logic [COUNT_BITS-1:0] count, count_next;
