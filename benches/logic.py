@@ -75,6 +75,13 @@ def measure(folder):
     failures = read_count(main, "failures")
     residual = read_figure(main, "max_residual_lsb")
     calibrations = read_count(main, "calibrations")
+    flipped = read_count(main, "flipped_decision_cases")
+    reruns = read_count(main, "reruns")
+    bracket_errors = read_count(main, "bracket_errors")
+    illegal = read_count(main, "illegal_states")
+    recovered = read_count(main, "illegal_states_recovered")
+    one_search = read_figure(main, "rdy_to_done_one_search_us")
+    rerun = read_figure(main, "rdy_to_done_rerun_us")
 
     reset = simulate(folder, "cal_ctrl_reset_tb")
     for line in reset.splitlines():
@@ -84,6 +91,13 @@ def measure(folder):
 
     print(f"{calibrations} calibrations checked against the model")
     print(f"max_residual_lsb = {residual:.3f}")
+    print(f"flipped_decision_cases = {flipped}")
+    print(f"reruns = {reruns}")
+    print(f"bracket_errors = {bracket_errors}")
+    print(f"illegal_states = {illegal}")
+    print(f"illegal_states_recovered = {recovered}")
+    print(f"rdy_to_done_one_search_us = {one_search:.3f}")
+    print(f"rdy_to_done_rerun_us = {rerun:.3f}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
 

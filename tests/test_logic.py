@@ -28,6 +28,14 @@ def test_logic_bench(tmp_path):
     assert logic.read_count(run.stdout, "failures") == 0, run.stdout[-4000:]
     assert logic.read_count(run.stdout, "unknown_outputs") == 0, run.stdout[-4000:]
     assert logic.read_figure(run.stdout, "max_residual_lsb") <= 0.5
+    assert logic.read_count(run.stdout, "flipped_decision_cases") > 0
+    assert logic.read_count(run.stdout, "reruns") > 0
+    assert logic.read_count(run.stdout, "bracket_errors") > 0
+    illegal = logic.read_count(run.stdout, "illegal_states")
+    assert illegal > 0
+    assert logic.read_count(run.stdout, "illegal_states_recovered") == illegal
+    assert 72.5 <= logic.read_figure(run.stdout, "rdy_to_done_one_search_us") <= 73.0
+    assert 125.0 <= logic.read_figure(run.stdout, "rdy_to_done_rerun_us") <= 125.5
 
 
 def test_logic_bench_fails_without_its_tools(tmp_path):
@@ -39,9 +47,13 @@ def test_logic_bench_fails_without_its_tools(tmp_path):
 def test_figures_of_a_known_output():
     text = ("FAIL at 2500 ns: mismatch 1.00, rdy at 3, tail: 1 unknown outputs\n"
             "max_residual_lsb = 0.375\n"
+            "reruns = 7\n"
+            "illegal_states_recovered = 3\n"
             "failures = 12\n"
             "unknown_outputs = 0\n")
     assert logic.read_figure(text, "max_residual_lsb") == 0.375
+    assert logic.read_count(text, "reruns") == 7
+    assert logic.read_count(text, "illegal_states_recovered") == 3
     assert logic.read_count(text, "failures") == 12
     assert logic.read_count(text, "unknown_outputs") == 0
 

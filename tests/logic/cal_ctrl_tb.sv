@@ -4,12 +4,11 @@ module cal_ctrl_tb;
 
     localparam real CLOCK_PERIOD = 500.0;
     localparam int TIMEOUT = 256;
-    localparam int TAIL = 40;
+    localparam int TAIL = 20;
     localparam int BIT = 15;
     localparam int CHECK = 6;
-    localparam int SEARCH_START = TAIL;
-    localparam int CHECK_START = TAIL + 5 * BIT;
-    localparam int DONE_START = CHECK_START + 3 * CHECK;
+    localparam int SYNC = 2;
+    localparam int DONE_CYCLES = 4;
     localparam int MAX_MESSAGES = 30;
 
     // core parameters, typical, at 27 C
@@ -36,6 +35,13 @@ module cal_ctrl_tb;
     int calibrations = 0;
     int rail_low = 0;
     int rail_high = 0;
+    int reruns = 0;
+    int bracket_errors = 0;
+    int illegal_states = 0;
+    int illegal_recovered = 0;
+    int flipped_cases = 0;
+    real time_one_search = 0.0;
+    real time_rerun = 0.0;
     real max_residual = 0.0;
     real lsb_difference = 0.0;
 
@@ -75,12 +81,24 @@ module cal_ctrl_tb;
     // comparator model
     // the preamplifier holds vbg(A) when az falls; the latch resolves a
     // little after strobe rises and gives 1 when vbg(B) is below the held level
+    // flips[i] inverts the i-th decision of a calibration, counted from 0
+    // at the first strobe after calibrate() starts
+    logic [31:0] flips = '0;
+    int strobes = 0;
+
     always @(negedge az) held = vbg_now();
 
     always @(posedge strobe) begin
         #20;
-        cmp = vbg_now() < held;
+        cmp = (vbg_now() < held) ^ (strobes < 32 && flips[strobes] === 1'b1);
+        strobes++;
     end
+
+    // last edges of rdy and done
+    realtime rdy_time = 0.0;
+    realtime done_time = 0.0;
+    always @(posedge rdy) rdy_time = $realtime;
+    always @(posedge done) done_time = $realtime;
 
     // checking helpers
     task automatic fail(input string what);
@@ -136,18 +154,202 @@ module cal_ctrl_tb;
         rst_n = 1'b1;
     endtask
 
-    // reference search on the model
-    function automatic logic [4:0] expected_code(input real mismatch_lsb);
+    // reference search on the model, with search decision flipped (0 to 4)
+    // inverted, or none when it is negative
+    function automatic logic [4:0] search_code(input real mismatch_lsb, input int flipped);
         logic [4:0] code;
         logic [4:0] trial;
         code = 5'd0;
         for (int k = 4; k >= 0; k--) begin
             trial = code | (5'd1 << k);
-            if (core_vbg($itor(trial), 1'b1, mismatch_lsb) < core_vbg($itor(trial), 1'b0, mismatch_lsb))
+            if ((core_vbg($itor(trial), 1'b1, mismatch_lsb) < core_vbg($itor(trial), 1'b0, mismatch_lsb))
+                ^ (4 - k == flipped))
                 code = trial;
         end
         return code;
     endfunction
+
+    function automatic logic [4:0] expected_code(input real mismatch_lsb);
+        return search_code(mismatch_lsb, -1);
+    endfunction
+
+    // one decision, a search bit or a bracket side, over the next BIT cycles:
+    // trial code in state A with auto-zero, release, state B, strobe, decide
+    // and return to A, the half unit off. seen is cmp in the decide cycle
+    task automatic decision(input string name, input logic [4:0] trial, output logic seen);
+        seen = 1'bx;
+        for (int phase = 0; phase < BIT; phase++) begin
+            @(negedge clk);
+            if (phase < 6)
+                expect_outputs({name, " auto-zero"}, trial, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
+            else if (phase == 6)
+                expect_outputs({name, " release"}, trial, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0);
+            else if (phase < 13)
+                expect_outputs({name, " settle"}, trial, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0);
+            else if (phase == 13)
+                expect_outputs({name, " strobe"}, trial, 1'b0, 1'b1, 1'b0, 1'b1, 1'b1, 1'b0);
+            else begin
+                expect_outputs({name, " decide"}, trial, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
+                seen = cmp;
+            end
+        end
+    endtask
+
+    // first rising edge after a time
+    function automatic realtime next_rising_edge(input realtime moment);
+        realtime edge_time;
+        edge_time = CLOCK_PERIOD / 2;
+        while (edge_time <= moment)
+            edge_time += CLOCK_PERIOD;
+        return edge_time;
+    endfunction
+
+    // result of the last calibration
+    int last_searches = 0;
+    int last_decisions = 0;
+    logic last_bracket_passed = 1'b0;
+
+    // every cycle from the first with pre_en high to done against the phase
+    // table. error_before is the error left by the wait for rdy
+    task automatic follow(input string name, input logic error_before, input logic timed,
+                          input logic check_residual, output logic [4:0] final_code);
+        int n;
+        int searches;
+        int decisions;
+        logic seen;
+        logic passed;
+        logic [4:0] decided;
+        logic [4:0] trial;
+        logic [4:0] reference;
+        logic error_expected;
+        logic [CHECK*3-1:0] check_states;
+        real residual;
+        real vbg_a;
+        real vbg_b;
+        real difference;
+        realtime expected_done;
+
+        // wait after rdy
+        for (n = 0; n < TAIL; n++) begin
+            if (n > 0)
+                @(negedge clk);
+            expect_outputs({name, ", tail"}, 5'd16, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
+        end
+
+        // search and bracket, once more if the bracket fails
+        searches = 0;
+        decisions = 0;
+        passed = 1'b0;
+        decided = 5'd0;
+        while (searches < 2 && !passed) begin
+            searches++;
+            decided = 5'd0;
+            for (int k = 4; k >= 0; k--) begin
+                trial = decided | (5'd1 << k);
+                decision($sformatf("%s, search %0d bit %0d", name, searches, k), trial, seen);
+                decisions++;
+                if (seen === 1'b1)
+                    decided = trial;
+            end
+            passed = 1'b1;
+            if (decided >= 5'd1) begin
+                decision($sformatf("%s, search %0d bracket at %0d", name, searches, decided - 5'd1),
+                         decided - 5'd1, seen);
+                decisions++;
+                if (seen !== 1'b1)
+                    passed = 1'b0;
+            end
+            if (decided <= 5'd29) begin
+                decision($sformatf("%s, search %0d bracket at %0d", name, searches, decided + 5'd2),
+                         decided + 5'd2, seen);
+                decisions++;
+                if (seen !== 1'b0)
+                    passed = 1'b0;
+            end
+        end
+        last_searches = searches;
+        last_decisions = decisions;
+        last_bracket_passed = passed;
+        if (searches == 2)
+            reruns++;
+        if (!passed)
+            bracket_errors++;
+        if (strobes != decisions)
+            fail($sformatf("%s: %0d strobes for %0d decisions", name, strobes, decisions));
+
+        // check phase, A then B, then final settle in A
+        vbg_a = 0.0;
+        vbg_b = 0.0;
+        residual = 0.0;
+        for (n = 0; n < 3 * CHECK; n++) begin
+            @(negedge clk);
+            check_states[n] = swap;
+            expect_outputs({name, ", check"}, decided, 1'b1, (n >= CHECK && n < 2 * CHECK),
+                           1'b1, 1'b0, 1'b1, 1'b0);
+            if (error !== (error_before || !passed))
+                fail($sformatf("%s, check: error %b, expected %b", name, error, error_before || !passed));
+            if (n == CHECK - 1)
+                vbg_a = vbg_now();
+            if (n == 2 * CHECK - 1) begin
+                vbg_b = vbg_now();
+                residual = mismatch + units_on() - BALANCE;
+            end
+        end
+
+        // done
+        final_code = decided;
+        error_expected = error_before || !passed || final_code == 5'd0 || final_code == 5'd31;
+        for (n = 0; n < DONE_CYCLES; n++) begin
+            @(negedge clk);
+            expect_outputs({name, ", done"}, decided, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1);
+            if (error !== error_expected)
+                fail($sformatf("%s: error %b, expected %b", name, error, error_expected));
+        end
+
+        // check phase order, A then B then A
+        if (check_states !== {{CHECK{1'b0}}, {CHECK{1'b1}}, {CHECK{1'b0}}})
+            fail($sformatf("%s: check phase states %b", name, check_states));
+
+        // a search without a disturbance ends on the model's code
+        reference = expected_code(mismatch);
+        if (flips == '0 && final_code !== reference)
+            fail($sformatf("%s: final code %0d, expected %0d", name, final_code, reference));
+        if (flips == '0 && searches != 1)
+            fail($sformatf("%s: the bracket failed with an ideal comparator", name));
+        if (final_code === 5'd0 && error === 1'b1)
+            rail_low++;
+        if (final_code === 5'd31 && error === 1'b1)
+            rail_high++;
+
+        // rdy to done against the phase count
+        if (timed) begin
+            expected_done = next_rising_edge(rdy_time)
+                            + (SYNC + TAIL + BIT * decisions + 3 * CHECK) * CLOCK_PERIOD;
+            if (done_time - expected_done > 1.0 || expected_done - done_time > 1.0)
+                fail($sformatf("%s: done %0.1f ns after rdy, expected %0.1f ns for %0d decisions",
+                               name, done_time - rdy_time, expected_done - rdy_time, decisions));
+            else if (searches == 1 && decisions == 7)
+                time_one_search = done_time - rdy_time;
+            else if (searches == 2 && decisions == 14)
+                time_rerun = done_time - rdy_time;
+        end
+
+        // the state difference of the check phase, which the powerup bench
+        // reads, must be the residual times one LSB
+        difference = vbg_b - vbg_a;
+        if (difference - residual * lsb_difference > 0.02 * lsb_difference
+            || residual * lsb_difference - difference > 0.02 * lsb_difference)
+            fail($sformatf("%s: check phase difference %0.4f mV for a residual of %0.3f LSB",
+                           name, difference * 1e3, residual));
+        if (check_residual) begin
+            if (residual > 0.5 || residual < -0.5)
+                fail($sformatf("%s: residual %0.3f LSB", name, residual));
+            if (residual > max_residual)
+                max_residual = residual;
+            if (-residual > max_residual)
+                max_residual = -residual;
+        end
+    endtask
 
     // one calibration from the release of a reset. rdy rises at rdy_cycle
     // falling edges after the release, or is already high when rdy_cycle is
@@ -156,24 +358,16 @@ module cal_ctrl_tb;
                              input logic check_residual, output logic [4:0] final_code);
         int cycle;
         int start;
-        int n;
-        int bit_position;
-        int phase;
-        logic [4:0] decided;
-        logic [4:0] trial;
-        logic [4:0] reference;
-        logic error_expected;
         logic timed_out;
-        logic [CHECK*3-1:0] check_states;
-        real residual;
-        real vbg_a;
-        real vbg_b;
-        real difference;
         string name;
 
         mismatch = mismatch_lsb;
-        name = $sformatf("mismatch %0.2f, rdy at %0d", mismatch_lsb, rdy_cycle);
+        name = $sformatf("mismatch %0.3f, rdy at %0d", mismatch_lsb, rdy_cycle);
+        if (flips != '0)
+            name = $sformatf("%s, flips %b", name, flips);
         calibrations++;
+        strobes = 0;
+        done_time = -1.0;
 
         // wait for rdy
         cycle = 0;
@@ -202,94 +396,12 @@ module cal_ctrl_tb;
             end
         end
         // two synchroniser flops, then the registered pre_en
-        if (rdy_cycle >= 0 && start - rdy_cycle != 3)
+        if (rdy_cycle >= 0 && start - rdy_cycle != SYNC + 1)
             fail($sformatf("%s: pre_en %0d cycles after rdy", name, start - rdy_cycle));
-        if (rdy_cycle < 0 && start != 3)
+        if (rdy_cycle < 0 && start != SYNC + 1)
             fail($sformatf("%s: pre_en %0d cycles after reset release", name, start));
 
-        // sequence, one check per cycle
-        decided = 5'd0;
-        vbg_a = 0.0;
-        vbg_b = 0.0;
-        residual = 0.0;
-        for (n = 0; n < DONE_START + 4; n++) begin
-            if (n > 0)
-                @(negedge clk);
-            if (n < SEARCH_START) begin
-                expect_outputs({name, ", tail"}, 5'd16, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
-            end else if (n < CHECK_START) begin
-                bit_position = 4 - (n - SEARCH_START) / BIT;
-                phase = (n - SEARCH_START) % BIT;
-                trial = decided | (5'd1 << bit_position);
-                if (phase < 6)
-                    expect_outputs($sformatf("%s, bit %0d auto-zero", name, bit_position),
-                                   trial, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
-                else if (phase == 6)
-                    expect_outputs($sformatf("%s, bit %0d release", name, bit_position),
-                                   trial, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0);
-                else if (phase < 13)
-                    expect_outputs($sformatf("%s, bit %0d settle", name, bit_position),
-                                   trial, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0);
-                else if (phase == 13)
-                    expect_outputs($sformatf("%s, bit %0d strobe", name, bit_position),
-                                   trial, 1'b0, 1'b1, 1'b0, 1'b1, 1'b1, 1'b0);
-                else begin
-                    // the decided bit may already show in this cycle
-                    if (cmp === 1'b1)
-                        decided = trial;
-                    if (trim === decided)
-                        trial = decided;
-                    expect_outputs($sformatf("%s, bit %0d decide", name, bit_position),
-                                   trial, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
-                end
-            end else if (n < DONE_START) begin
-                check_states[n - CHECK_START] = swap;
-                expect_outputs({name, ", check"}, decided, 1'b1,
-                               (n - CHECK_START >= CHECK && n - CHECK_START < 2 * CHECK),
-                               1'b1, 1'b0, 1'b1, 1'b0);
-                if (n == CHECK_START + CHECK - 1)
-                    vbg_a = vbg_now();
-                if (n == CHECK_START + 2 * CHECK - 1) begin
-                    vbg_b = vbg_now();
-                    residual = mismatch + units_on() - BALANCE;
-                end
-            end else begin
-                expect_outputs({name, ", done"}, decided, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1);
-            end
-        end
-
-        // check phase order, A then B then A
-        if (check_states !== {{CHECK{1'b0}}, {CHECK{1'b1}}, {CHECK{1'b0}}})
-            fail($sformatf("%s: check phase states %b", name, check_states));
-
-        // result
-        final_code = trim;
-        reference = expected_code(mismatch_lsb);
-        if (final_code !== reference)
-            fail($sformatf("%s: final code %0d, expected %0d", name, final_code, reference));
-        error_expected = timed_out || rdy_cycle > TIMEOUT || final_code == 5'd0 || final_code == 5'd31;
-        if (error !== error_expected)
-            fail($sformatf("%s: error %b, expected %b", name, error, error_expected));
-        if (final_code === 5'd0 && error === 1'b1)
-            rail_low++;
-        if (final_code === 5'd31 && error === 1'b1)
-            rail_high++;
-
-        // the state difference of the check phase, which the powerup bench
-        // reads, must be the residual times one LSB
-        difference = vbg_b - vbg_a;
-        if (difference - residual * lsb_difference > 0.02 * lsb_difference
-            || residual * lsb_difference - difference > 0.02 * lsb_difference)
-            fail($sformatf("%s: check phase difference %0.4f mV for a residual of %0.3f LSB",
-                           name, difference * 1e3, residual));
-        if (check_residual) begin
-            if (residual > 0.5 || residual < -0.5)
-                fail($sformatf("%s: residual %0.3f LSB", name, residual));
-            if (residual > max_residual)
-                max_residual = residual;
-            if (-residual > max_residual)
-                max_residual = -residual;
-        end
+        follow(name, timed_out || rdy_cycle > TIMEOUT, rdy_cycle >= 0, check_residual, final_code);
     endtask
 
     // a search cut short by a reset in state B
@@ -310,6 +422,63 @@ module cal_ctrl_tb;
             || error !== (rdy_cycle > TIMEOUT))
             fail($sformatf("interrupted search never reached code %0d in state B", at_code));
         apply_reset("reset in the middle of a search", 1'b1);
+    endtask
+
+    logic [2:0] forced_state;
+
+    // an unused state encoding forced into the state register for part of a
+    // cycle, during a search or after done: the logic must start a fresh
+    // calibration, with done low until it ends
+    task automatic illegal_state(input real mismatch_lsb, input logic [2:0] encoding,
+                                 input logic after_done);
+        logic [4:0] code;
+        logic [4:0] reference;
+        int failures_before;
+        string name;
+        name = $sformatf("state %0d forced %s", encoding, after_done ? "after done" : "in a search");
+        failures_before = failures;
+        illegal_states++;
+        apply_reset("reset before an illegal state", 1'b0);
+        if (after_done) begin
+            calibrate(mismatch_lsb, 5, 1'b1, code);
+        end else begin
+            mismatch = mismatch_lsb;
+            repeat (5) @(negedge clk);
+            #100;
+            rdy = 1'b1;
+            // into the second bit's settling in state B
+            repeat (SYNC + 1 + TAIL + BIT + 9) @(negedge clk);
+            if (swap !== 1'b1 || pre_en !== 1'b1)
+                fail({name, ": not in state B of the second bit"});
+        end
+        if (!after_done && done !== 1'b0 || after_done && done !== 1'b1)
+            fail($sformatf("%s: done %b before the force", name, done));
+
+        #50;
+        forced_state = encoding;
+        force dut.state = forced_state;
+        #100;
+        release dut.state;
+        // the edge after the release decodes the unused encoding
+        @(negedge clk);
+        calibrations++;
+        strobes = 0;
+        expect_outputs({name, ", next cycle"}, 5'd16, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0);
+        if (error !== 1'b0)
+            fail({name, ": error set after the unused encoding"});
+        // rdy is still high and synchronised, so the wait after rdy follows
+        @(negedge clk);
+        if (pre_en !== 1'b1) begin
+            fail({name, ": no fresh calibration"});
+        end else begin
+            follow(name, 1'b0, 1'b0, 1'b1, code);
+            reference = expected_code(mismatch_lsb);
+            if (code !== reference || last_searches != 1)
+                fail($sformatf("%s: code %0d after %0d searches, expected %0d after one",
+                               name, code, last_searches, reference));
+        end
+        if (failures == failures_before)
+            illegal_recovered++;
     endtask
 
     initial begin
@@ -367,9 +536,136 @@ module cal_ctrl_tb;
         interrupt(4.75, 5'd12, TIMEOUT + 20);
         calibrate(-3.25, -1, 1'b1, code);
 
+        // balance points on every code boundary k and 1/8 LSB either side,
+        // within 0..31: the bracket passes first time and the code is right
+        for (int k = 1; k <= 31; k++) begin
+            for (int side = -1; side <= 1; side++) begin
+                real balance;
+                logic [4:0] right;
+                balance = k + 0.125 * side;
+                if (balance <= 31.0) begin
+                    apply_reset("reset", 1'b0);
+                    calibrate(BALANCE - balance, 3 + (k + side) % 5, 1'b1, code);
+                    right = side < 0 ? k - 1 : k;
+                    if (last_searches != 1)
+                        fail($sformatf("balance %0.3f: %0d searches", balance, last_searches));
+                    if (!(code === right || side == 0 && code === k - 1))
+                        fail($sformatf("balance %0.3f: code %0d", balance, code));
+                    if (error !== (code == 5'd0 || code == 5'd31))
+                        fail($sformatf("balance %0.3f: error %b on code %0d", balance, error, code));
+                end
+            end
+        end
+
+        // every search decision flipped in turn at 1/8 LSB either side of every code
+        // boundary: a search that ends one LSB off passes the bracket and keeps its
+        // code, one further off reruns to the right code
+        for (int k = 1; k <= 31; k++) begin
+            for (int side = -1; side <= 1; side += 2) begin
+                for (int flipped = 0; flipped < 5; flipped++) begin
+                    real balance;
+                    int off;
+                    logic [4:0] right;
+                    logic [4:0] searched;
+                    logic [4:0] kept;
+                    balance = k + 0.125 * side;
+                    if (balance <= 31.0) begin
+                        right = expected_code(BALANCE - balance);
+                        searched = search_code(BALANCE - balance, flipped);
+                        off = searched > right ? searched - right : right - searched;
+                        kept = off == 1 ? searched : right;
+                        apply_reset("reset", 1'b0);
+                        flips = 32'd1 << flipped;
+                        calibrate(BALANCE - balance, 3 + (k + flipped) % 5, off != 1, code);
+                        flipped_cases++;
+                        if (off == 0 || last_searches != (off == 1 ? 1 : 2) || code !== kept
+                            || error !== (kept == 5'd0 || kept == 5'd31))
+                            fail($sformatf("balance %0.3f, decision %0d flipped: search ended on %0d, %0d searches, code %0d, error %b",
+                                           balance, flipped, searched, last_searches, code, error));
+                        flips = '0;
+                    end
+                end
+            end
+        end
+
+        // a search one LSB off either way passes the bracket, two LSB off either way reruns
+        begin
+            real balances[4];
+            int flipped[4];
+            int searches[4];
+            logic [4:0] codes[4];
+            balances = '{8.5, 8.5, 8.5, 11.5};
+            flipped = '{4, 1, 3, 3};
+            searches = '{1, 1, 2, 2};
+            codes = '{5'd9, 5'd7, 5'd8, 5'd11};
+            for (int i = 0; i < 4; i++) begin
+                apply_reset("reset", 1'b0);
+                flips = 32'd1 << flipped[i];
+                calibrate(BALANCE - balances[i], 4, searches[i] == 2, code);
+                if (last_searches != searches[i] || code !== codes[i] || error !== 1'b0)
+                    fail($sformatf("balance %0.3f, decision %0d flipped: %0d searches, code %0d, error %b, expected %0d, %0d, 0",
+                                   balances[i], flipped[i], last_searches, code, error, searches[i], codes[i]));
+                flips = '0;
+            end
+        end
+
+        // one flip in the search or its bracket, then a rerun to the right code
+        // (decisions 0 to 4 are the search, 5 and 6 the bracket)
+        begin
+            real balances[5];
+            int flipped[5];
+            balances = '{20.3, 10.3, 20.3, 7.6, 30.5};
+            flipped = '{0, 0, 5, 6, 0};
+            for (int i = 0; i < 5; i++) begin
+                apply_reset("reset", 1'b0);
+                flips = 32'd1 << flipped[i];
+                calibrate(BALANCE - balances[i], 4, 1'b1, code);
+                if (last_searches != 2 || code !== expected_code(BALANCE - balances[i]) || error !== 1'b0)
+                    fail($sformatf("balance %0.3f, decision %0d flipped: %0d searches, code %0d, error %b",
+                                   balances[i], flipped[i], last_searches, code, error));
+                flips = '0;
+            end
+        end
+
+        // flips in both searches set error, and done rises with the second code
+        // (the second case flips only the rerun's bracket, so its code is right)
+        begin
+            real balances[3];
+            logic [31:0] masks[3];
+            balances = '{20.3, 20.3, 10.3};
+            masks = '{(32'd1 << 0) | (32'd1 << 7), (32'd1 << 0) | (32'd1 << 12),
+                      (32'd1 << 0) | (32'd1 << 8)};
+            for (int i = 0; i < 3; i++) begin
+                apply_reset("reset", 1'b0);
+                flips = masks[i];
+                calibrate(BALANCE - balances[i], 4, i == 1, code);
+                if (last_searches != 2 || last_bracket_passed || error !== 1'b1 || done !== 1'b1)
+                    fail($sformatf("balance %0.3f, flips %b: %0d searches, error %b, done %b",
+                                   balances[i], masks[i], last_searches, error, done));
+                flips = '0;
+            end
+        end
+
+        // unused state encodings, in a search and after done
+        illegal_state(-4.3, 3'd6, 1'b0);
+        illegal_state(5.6, 3'd7, 1'b0);
+        illegal_state(-4.3, 3'd7, 1'b1);
+        illegal_state(5.6, 3'd6, 1'b1);
+
+        // the time from rdy to done, one search and a rerun
+        if (time_one_search == 0.0 || time_rerun == 0.0)
+            fail("no time from rdy to done was measured for one search or a rerun");
+
         $display("calibrations = %0d", calibrations);
         $display("lsb_difference_mv = %0.4f", lsb_difference * 1e3);
         $display("max_residual_lsb = %0.3f", max_residual);
+        $display("flipped_decision_cases = %0d", flipped_cases);
+        $display("reruns = %0d", reruns);
+        $display("bracket_errors = %0d", bracket_errors);
+        $display("illegal_states = %0d", illegal_states);
+        $display("illegal_states_recovered = %0d", illegal_recovered);
+        $display("rdy_to_done_one_search_us = %0.3f", time_one_search * 1e-3);
+        $display("rdy_to_done_rerun_us = %0.3f", time_rerun * 1e-3);
         $display("failures = %0d", failures);
         $finish;
     end
