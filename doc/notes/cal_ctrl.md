@@ -24,6 +24,8 @@ The d_cosim shim loads the libvvp of Icarus 13 from the ngspice library folder, 
 
 The state register has six used encodings out of eight, and the `default` branch sends the other two to `WAIT_RDY` with the reset values. Yosys (slang front end) extracts the state machine from the register and re-encodes it from the table of reachable states, so nothing keeps the decode of the unused encodings in the gates. The register is therefore declared as plain bits with `fsm_encoding = "none"`, which the FSM pass skips. Without the attribute the log of `fsm_detect` shows `Found FSM state register cal_ctrl.state`, and with it the register is left alone.
 
+The plain register costs power in the flow's estimate. The flow bench (`signoff sim signoff/norcab.toml flow`, 2026-12-26) gave 10.53 uW at the typical corner for this RTL, and 7.10 uW for a copy without the attribute, whose state machine yosys re-encoded one-hot. Most of the difference is in the combinational group (3.74 against 0.85 uW), where the vectorless activity is propagated through the decode of the binary state.
+
 ## Bracket with one LSB of slack
 
 A bracket that decides the final code and the code plus one again sits on the same thresholds as the search, so a good part whose balance lies near a code boundary fails it about half the time at 50 uV of decision noise. The bracket therefore tries the code minus one, which must read too low, and the code plus two, which must read too high. A correct search is then about one LSB from both thresholds, and a search that ends two or more LSB from the balance fails one side. A side outside 0 to 31 is skipped. The testbench flips every search decision in turn at 1/8 LSB either side of every code boundary and checks that a search one LSB off keeps its code while one further off reruns to the right code.
