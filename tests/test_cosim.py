@@ -76,7 +76,7 @@ def test_prompt_rdy(runs):
     assert result["done"] > 0.9
     assert result["error"] < 0.1
     assert result["half"] > 0.9
-    assert 70e-6 < result["done_time"] < 76e-6
+    assert 75e-6 < result["done_time"] < 81e-6
     assert "error_time" not in result
 
 
@@ -86,4 +86,4 @@ def test_late_rdy(runs):
     assert result["done"] > 0.9
     assert result["error"] > 0.9
     assert 125e-6 < result["error_time"] < 135e-6
-    assert 205e-6 < result["done_time"] < 211e-6
+    assert 210e-6 < result["done_time"] < 216e-6

@@ -21,19 +21,26 @@ The core has two HBT groups, Q1 with eight times the emitter area of Q2, whose b
 
 ## Calibration
 
-After `rst_n` is released, the logic waits for `rdy` from the threshold detector (`vbg` above 0.73 to 0.85 V over the corners), then 40 cycles for the start-up tail. Each bit is then tried MSB first: the trial code is set in state A with the preamplifier in unity-gain auto-zero, auto-zero is released, the mirror swaps to state B, and the latch is strobed. The latch output `cmp` is 1 when vbg(B) < vbg(A), which means the code is too low, and the bit is then kept. After the fifth bit the half unit is switched on, so the residual is within half an LSB, and the final code is held 6 cycles in A, 6 in B and 6 in A again. The preamplifier is then disabled and `done` rises.
+After `rst_n` is released, the logic waits for `rdy` from the threshold detector (`vbg` above 0.73 to 0.85 V over the corners), then 20 cycles for the start-up tail. Each bit is then tried MSB first: the trial code is set in state A with the preamplifier in unity-gain auto-zero, auto-zero is released, the mirror swaps to state B, and the latch is strobed 3.5 us after the release. The latch output `cmp` is 1 when vbg(B) < vbg(A), which means the code is too low, and the bit is then kept.
+
+After the fifth bit, two more decisions bracket the final code c with one LSB of slack: at c - 1 the core must read too low and at c + 2 too high. A side outside 0 to 31 is skipped. A search that ended within one LSB of the balance passes, and one that ended two or more LSB off fails. On a failed bracket the search runs once more from the MSB, and a second failed bracket sets `error`. The half unit is then switched on, so the residual is within half an LSB, and the final code is held 6 cycles in A, 6 in B and 6 in A again. The preamplifier is then disabled and `done` rises, also when `error` is set.
 
 | phase (clock 2 MHz) | cycles | time |
 |---|---|---|
-| wait after `rdy` | 40 | 20 us |
+| `rdy` synchroniser | 2 | 1 us |
+| wait after `rdy` | 20 | 10 us |
 | trial code, state A, auto-zero | 6 | 3 us |
 | auto-zero released | 1 | 0.5 us |
 | state B, settling | 6 | 3 us |
 | strobe, decision, return to A | 2 | 1 us |
 | five bits | 75 | 37.5 us |
+| bracket, two decisions | 30 | 15 us |
+| rerun of search and bracket, when the bracket fails | 105 | 52.5 us |
 | check phase, A, B, A | 18 | 9 us |
+| `rdy` to `done`, one search | 145 | 72.5 us |
+| `rdy` to `done`, with a rerun | 250 | 125 us |
 
-`error` is set when `rdy` has not come within 256 cycles of the reset release, or when the final code is 0 or 31. The search still runs whenever `rdy` arrives. In the powerup bench, whose 10 us supply ramp ends at 11 us, `done` rises at 82.0 us at tt, 71 us after the end of the ramp, and the output is within 0.1% of its final value 72.7 us after it (CI run).
+`error` is set when `rdy` has not come within 256 cycles of the reset release, when the bracket fails after the rerun, or when the final code is 0 or 31. The search still runs whenever `rdy` arrives. State encodings that the sequence never uses lead back to the wait for `rdy` with the reset values, so a calibration starts again. CALIBRATION_TIMES
 
 ## Electrical characteristics
 
