@@ -26,7 +26,7 @@ HARMONICS = range(1, 9)
 # two decisions are enough to find the decision period and the instants of release and strobe
 TIMING_STOP_US = 40
 
-# room for one rerun, done near 130 us; the clock stops at done
+# room for one rerun, done near 130 us; the run ends at done
 STOP_US = 135
 CLOCK_CYCLES = 264
 
@@ -52,7 +52,7 @@ def supply_transfer(folder, header, netlist):
 
 def decision_timing(folder, header, netlist, dvdd):
     """Decision period, and release and strobe of the first decision, from a run on a steady supply."""
-    deck = calibration.whole_circuit(folder, TIMING_STOP_US)
+    deck = calibration.whole_circuit(folder, TIMING_STOP_US, dvdd)
     spice.run(folder, "timing", f"* decision timing\n{header}\n{netlist}\n{deck}")
     data = waves.read_table(folder / "powerup.txt")
     time = data["time"]
@@ -81,10 +81,13 @@ def most_sensitive(freq, transfer, pole, period, gap):
 
 def run_case(folder, header, netlist, name, dvdd, supply=calibration.FAST_RAMP, ripple=None):
     """Code, error and state difference after a calibration on this supply."""
-    deck = calibration.whole_circuit(folder, STOP_US, supply=supply, ripple=ripple, clock_cycles=CLOCK_CYCLES)
+    deck = calibration.whole_circuit(folder, STOP_US, dvdd, supply=supply, ripple=ripple, clock_cycles=CLOCK_CYCLES)
     spice.run(folder, name, f"* {name}\n{header}\n{netlist}\n{deck}", minutes=30)
     (folder / "powerup.txt").rename(folder / f"{name}.txt")
-    _, code, error, difference, _ = check_phase(waves.read_table(folder / f"{name}.txt"), dvdd)
+    data = waves.read_table(folder / f"{name}.txt")
+    _, code, error, difference, _ = check_phase(data, dvdd)
+    # seven decisions for one search and its bracket, fourteen with a rerun
+    print(f"{name}_decisions = {len(waves.edges(data['time'], data['v(xdut.strobe)'], dvdd / 2))}")
     print(f"{name}_code = {code}")
     print(f"{name}_error = {error}")
     print(f"{name}_difference_mv = {abs(difference) * 1e3:.4f}")

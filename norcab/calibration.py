@@ -22,16 +22,8 @@ def replace_line(deck, pattern, line):
     return deck
 
 
-def pulse(deck, start):
-    """The pulse of the one source line that begins with start."""
-    found = re.findall(rf"(?im)^{re.escape(start)} (pulse\(.*\))$", deck)
-    if len(found) != 1:
-        raise MeasureError(f"the powerup deck has {len(found)} lines {start} pulse(...), not one")
-    return found[0]
-
-
-def whole_circuit(folder, stop_us, step_ns=50, supply=FAST_RAMP, ripple=None, clock_cycles=None):
-    """The powerup deck with avdd up in 1 us, rst_n released at 3.0 V and the clock stopped at done;
+def whole_circuit(folder, stop_us, dvdd, step_ns=50, supply=FAST_RAMP, ripple=None, clock_cycles=None):
+    """The powerup deck with avdd up in 1 us and rst_n released at 3.0 V, until done rises or stop_us;
     ripple is an expression of a voltage in series with the supply, for a behavioural source."""
     deck = (ROOT / "benches/powerup.sp").read_text().split("\n", 1)[1]
     top = (ROOT / "spice/norcab.spice").read_text()
@@ -43,18 +35,11 @@ def whole_circuit(folder, stop_us, step_ns=50, supply=FAST_RAMP, ripple=None, cl
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     top = top.replace(".include cal_ctrl.spice", f".include {stdcells}\n{logic}")
     deck = replace_line(deck, r"^\.include \.\./spice/norcab\.spice$", top)
+    deck = replace_line(deck, r"^\.include logic_supply\.inc$", (ROOT / "benches/logic_supply.inc").read_text())
     source = f"vavdd avdd_s 0 {supply}" if ripple is None else f"vavdd avdd_r 0 {supply}\nbripple avdd_s avdd_r v = {ripple}"
     deck = replace_line(deck, r"^vavdd avdd_s 0 pwl\(.*\)$", source)
     deck = replace_line(deck, r"^\.param trst = .*$", ".param trst = {0.2u + 1u*min(3.0/vdd, 1)}")
     if clock_cycles is not None:
         deck = replace_line(deck, r"^\.param clock_cycles = .*$", f".param clock_cycles = {clock_cycles}")
-    # the clock and the logic's current stop once done rises, as a system may stop the clock, so the
-    # run after done costs few time points
-    running = "(v(done) < {dvdd/2})"
-    deck = replace_line(deck, r"^vclk clk_s 0 (pulse\(.*\))$",
-                        f"vclk clk_p 0 {pulse(deck, 'vclk clk_s 0')}\nbclk clk_s 0 v = v(clk_p)*{running}")
-    supply = (ROOT / "benches/logic_supply.inc").read_text()
-    logic_current = f"vlogic logic_p 0 {pulse(supply, 'idvdd_logic dvdd 0')}\nbdvdd_logic dvdd 0 i = v(logic_p)*{running}"
-    deck = replace_line(deck, r"^\.include logic_supply\.inc$", replace_line(supply, r"^idvdd_logic dvdd 0 pulse\(.*\)$", logic_current))
-    deck = replace_line(deck, r"^tran 50n 130u uic$", f"tran {step_ns}n {stop_us}u uic")
+    deck = replace_line(deck, r"^tran 50n 130u uic$", f"stop when v(done) > {dvdd / 2}\ntran {step_ns}n {stop_us}u uic")
     return re.sub(r"(?im)^\.end\s*$", "", deck)
