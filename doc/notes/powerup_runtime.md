@@ -20,3 +20,7 @@ With the drawn core each time point costs about 10 ms of CPU, and the clock edge
 Fourth round (signoff sim drift at tt and slow, nominal, 2026-12-25, after the model, logic and flow benches were added and CI was expected near 234 minutes of CPU). The drift bench's calibration run at reltol 1e-4 stopped with `Timestep too small` at 43 us at tt with each of its largest steps (50, 40 and 30 ns), so it stays at 1e-5. KLU in the calibration run gave the same figures to the last digit (tt: code 15, 13.67 ppm/C, 0.0089 mV of draw agreement; slow: 21.84 ppm/C) in 129 s against 142 s with the default solver at tt, a saving of 9%. With three stalls in 66 runs seen before, each of which would cost most of a run again, that was not taken.
 
 The settling transient that gives every static bench its nodeset now stops at 30 us instead of 40 us (start-up ends by 24 us at every corner). The loop bench, which settles six times, went from about 140 to 105 s at slow, and the loop, drift, noise and supply rejection benches gave the same figures to the last printed digit at slow and fast (signoff sim, 2026-12-25).
+
+Fifth round (signoff sim drift at tt, nominal, 2026-12-26, with the bracket in the logic). The drift bench's calibration run was to start from the settled reference with `rst_n` released. An operating point of the whole circuit and its logic from nodesets of the settled fixture (code 16, state A) failed at tt with every largest step (gmin and source stepping, then `Transient op failed`), and so did the same voltages as `.ic` without `uic` (NaN on every node). With `.ic` and `uic` the first time point failed in an HBT of the core, whose inner nodes start at 0 V. The run now powers the reference up on a 1 us ramp with `rst_n` released at 3.0 V, so `rdy` comes about 7 us after the start in place of about 13 us after the end of a 10 us ramp, and it ends when `done` rises (`stop when` in the deck), reading the output over the last microsecond of the check phase. Its calibration transient went from 160 s (to 92 us) to 133 s at tt, with the same code (15) and drift (13.67 ppm/C), and 0.0162 mV of draw agreement. A clock stopped at `done` but a run carried on to a fixed end saved little, since the clock's breakpoints and the bridges still took about 51 time points per cycle after `done` against 78 in an idle cycle before it. A cycle in which an output of the logic changes takes 180 to 330 points, so the decisions themselves set most of the cost.
+
+The logic's current pulse on DVDD (a 1 ns pulse of the flow's charge per cycle at each rising clock edge) cost nothing measurable: 30 us of the calibration deck took 52.1 s of CPU with it and 52.2 s without. A behavioural source that drew the charge from the slope of `clk` (`ddt`) gave 1.6 times the charge and changed the powerup run's state difference at tt from -0.218 to -0.305 mV (2.43 pC per cycle then), so the pulse source was kept.
