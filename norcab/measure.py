@@ -197,3 +197,68 @@ def half_step(without, with_half, lsb):
     if not np.isfinite(lsb) or lsb == 0:
         raise MeasureError("the lsb must be a number other than zero")
     return float(np.mean(with_half - without) / lsb)
+
+
+BOLTZMANN = 1.380649e-23
+
+
+def kt_over_c(capacitance, celsius):
+    """rms of the thermal noise that a switch leaves on a capacitor when it opens."""
+    capacitance, celsius = (float(_finite(name, [value])[0]) for name, value in
+                            (("capacitance", capacitance), ("temperature", celsius)))
+    if capacitance <= 0 or celsius <= -273.15:
+        raise MeasureError("the capacitance and the absolute temperature must be positive")
+    return math.sqrt(BOLTZMANN * (celsius + 273.15) / capacitance)
+
+
+def _spectrum(freq, density):
+    freq, density = _finite("frequency", freq), _finite("density", density)
+    if freq.shape != density.shape or freq.size < 2 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency and density need equal lengths and rising frequencies")
+    if np.any(density < 0):
+        raise MeasureError("a noise density cannot be negative")
+    return freq, density
+
+
+def sampled_noise(freq, density, gap):
+    """rms of one sample's noise that a second sample gap later does not cancel, from a one-sided density.
+
+    Each of the two samples of a correlated double sampling gets half of the weight 4 sin^2(pi f gap).
+    """
+    freq, density = _spectrum(freq, density)
+    if not gap > 0:
+        raise MeasureError("the gap must be positive")
+    weight = 2 * np.sin(math.pi * freq * gap) ** 2
+    return math.sqrt(np.trapezoid(density ** 2 * weight, freq))
+
+
+def window_noise(freq, density, window):
+    """rms of a one-sided density averaged over a window of `window` s, as an integrating latch reads it."""
+    freq, density = _spectrum(freq, density)
+    if not window > 0:
+        raise MeasureError("the window must be positive")
+    return math.sqrt(np.trapezoid(density ** 2 * np.sinc(freq * window) ** 2, freq))
+
+
+def without_parts(total, parts, tolerance=1e-3):
+    """The density of a total with some of its uncorrelated parts taken out."""
+    total = _finite("total density", total)
+    power = total ** 2
+    for part in parts:
+        part = _finite("part density", part)
+        if part.shape != total.shape:
+            raise MeasureError("a part and the total differ in length")
+        power = power - part ** 2
+    if np.any(power < -tolerance * total ** 2):
+        raise MeasureError("the parts hold more noise than the total")
+    return np.sqrt(np.clip(power, 0, None))
+
+
+def quadrature(terms):
+    """Root of the sum of squares of uncorrelated rms terms, {name: value}."""
+    if not terms:
+        raise MeasureError("no terms to add")
+    values = _finite("terms", list(terms.values()))
+    if np.any(values < 0):
+        raise MeasureError("an rms term cannot be negative")
+    return math.sqrt(float(np.sum(values ** 2)))

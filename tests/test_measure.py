@@ -5,6 +5,7 @@ import pytest
 
 from norcab.measure import (MeasureError, average, box_drift_ppm, dac_linearity, decision_noise, double_injection, half_step,
                             phase_margin, saturation_margin, settling_time, step_pole, switch_drop, worst)
+from norcab.measure import kt_over_c, quadrature, sampled_noise, window_noise, without_parts
 from norcab.waves import edges, read_table
 
 
@@ -243,3 +244,58 @@ def test_decision_noise_rejects_garbled_input():
                  (freq, np.full(101, np.nan), 67e3, 3.5e-6), (freq, np.full(101, 1e-7), 0.0, 3.5e-6)):
         with pytest.raises(MeasureError):
             decision_noise(*args)
+
+
+def test_kt_over_c_of_two_picofarads():
+    assert kt_over_c(2e-12, 105) == pytest.approx(51.08e-6, rel=1e-3)
+    assert kt_over_c(1e-12, 27) == pytest.approx(64.36e-6, rel=1e-3)
+
+
+def test_kt_over_c_rejects_garbled_input():
+    for args in ((0.0, 27), (-2e-12, 27), (2e-12, -300), (float("nan"), 27)):
+        with pytest.raises(MeasureError):
+            kt_over_c(*args)
+
+
+def test_sampled_noise_of_a_flat_density():
+    # for a flat density d up to F the variance is d^2 (F - sin(2 pi F gap) / (2 pi gap))
+    top, gap, density = 1e7, 3.5e-6, 20e-9
+    freq = np.linspace(0, top, 1_000_001)
+    expected = density * math.sqrt(top - math.sin(2 * math.pi * top * gap) / (2 * math.pi * gap))
+    assert sampled_noise(freq, np.full(freq.shape, density), gap) == pytest.approx(expected, rel=1e-3)
+    # noise far below 1 / gap cancels
+    low = np.linspace(0, 1e3, 1001)
+    assert sampled_noise(low, np.full(low.shape, density), gap) < 0.01 * density * math.sqrt(1e3)
+
+
+def test_window_noise_of_a_flat_density():
+    # a flat density d read over a window T has variance d^2 / (2 T)
+    freq = np.linspace(0, 1e12, 2_000_001)
+    window, density = 2e-9, 30e-9
+    expected = density / math.sqrt(2 * window)
+    assert window_noise(freq, np.full(freq.shape, density), window) == pytest.approx(expected, rel=2e-3)
+    assert window_noise(freq, np.full(freq.shape, density), 2 * window) == pytest.approx(expected / math.sqrt(2), rel=2e-3)
+
+
+def test_without_parts_and_quadrature():
+    total = np.array([5.0, 10.0, 13.0])
+    assert without_parts(total, [np.array([3.0, 6.0, 5.0])]) == pytest.approx([4.0, 8.0, 12.0])
+    assert quadrature({"first": 3.0, "second": 4.0}) == pytest.approx(5.0)
+    assert quadrature({"second": 4.0, "first": 3.0, "third": 12.0}) == pytest.approx(13.0)
+
+
+def test_noise_terms_reject_garbled_input():
+    freq = np.linspace(0, 1e6, 101)
+    for call in (lambda: sampled_noise(freq, np.full(100, 1e-7), 3.5e-6),
+                 lambda: sampled_noise(freq[::-1], np.full(101, 1e-7), 3.5e-6),
+                 lambda: sampled_noise(freq, np.full(101, -1e-7), 3.5e-6),
+                 lambda: sampled_noise(freq, np.full(101, 1e-7), 0.0),
+                 lambda: window_noise(freq, np.full(101, np.nan), 1e-9),
+                 lambda: window_noise(freq, np.full(101, 1e-7), -1e-9),
+                 lambda: without_parts(np.array([1.0, 2.0]), [np.array([2.0, 1.0])]),
+                 lambda: without_parts(np.array([1.0, 2.0]), [np.array([1.0])]),
+                 lambda: quadrature({}),
+                 lambda: quadrature({"first": -1.0}),
+                 lambda: quadrature({"first": float("nan")})):
+        with pytest.raises(MeasureError):
+            call()
