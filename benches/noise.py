@@ -1,10 +1,16 @@
 #!/usr/bin/env python3
 """Output noise of the reference from .noise at code 16 in state A, and an estimate of the noise in one decision.
 
-The decision compares two samples of vbg 3.5 us apart (auto-zero release, then the strobe), seen through
-the preamplifier, so the vbg noise is weighted by 4 sin^2(pi f dt) and by one pole at the preamplifier's
-bandwidth. That pole comes from the preamplifier's step response at the corner, in the set-up of the
-preamp_az bench. The preamplifier's own noise and kT/C are not in this figure.
+A decision compares two samples of vbg 3.5 us apart (auto-zero release, then the strobe), and every
+uncorrelated term below adds in quadrature. The figure is an estimate from .noise and kT/C, because a
+transient carries no device noise.
+
+    reference   vbg density weighted by 4 sin^2(pi f dt) and the preamplifier's measured pole
+    hold, input kT/C of the hold and input capacitors at the corner's temperature
+    ref         kT/C of the latch's ref capacitor, over the preamplifier's gain at the strobe
+    autozero    the preamplifier's own noise on inv - ninv with the auto-zero closed, switches taken out
+    amplify     its output noise in the open-loop amplifying phase, over the gain at the strobe
+    latch       the latch's input noise over its integration window, over the gain at the strobe
 """
 
 import re
@@ -15,9 +21,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from norcab import fixture, spice  # noqa: E402
-from norcab.measure import MeasureError, decision_noise, step_pole  # noqa: E402
+from norcab.measure import (MeasureError, decision_noise, kt_over_c, quadrature, sampled_noise,  # noqa: E402
+                            step_pole, window_noise, without_parts)
 
 SAMPLE_GAP = 3.5e-6
+STEP_SIZE = 1e-3
+SWITCHES = ("xsaz", "xsbias", "xsref", "xdaz", "xdbias", "xdref")
 
 # auto-zero until 10 us, then a 1 mV step on vbg at 11 us, read 3.5 us after the step and once settled;
 # a twin without the step takes out the slow tail of the auto-zero release
@@ -66,33 +75,168 @@ print onoise_spectrum[0]
 .endc
 """
 
+# auto-zero closed, as at the release; the per-device spectra let the switches be taken out
+AUTOZERO = """vdvdd dvdd 0 {{dvdd}}
+vavdd avdd 0 {{vdd}}
+vaz az 0 {{vdd}}
+vazb azb 0 0
+ipre avdd ipre 2u
+vvbg vbg 0 dc 1.07 ac 1
+xdut dvdd avdd 0 vbg ipre az azb out ref preamp
+xload dvdd 0 out ref 0 q latch
+.options method=gear
+.control
+op
+echo "level_out = $&v(out)"
+echo "level_inv = $&v(xdut.inv)"
+echo "level_ninv = $&v(xdut.ninv)"
+echo "level_ref = $&v(ref)"
+echo "capacitor_input = $&@c.xdut.xcin.c1[capacitance]"
+echo "capacitor_hold = $&@c.xdut.xcbias.c1[capacitance]"
+echo "capacitor_ref = $&@c.xdut.xcref.c1[capacitance]"
+noise v(xdut.inv, xdut.ninv) vvbg dec 20 1 10g 1
+setplot noise1
+wrdata autozero.txt onoise_spectrum {switches}
+.endc
+"""
 
-def preamp_pole(folder, header, netlist):
-    """Pole of the preamplifier in its amplifying phase, from a 1 mV step 3.5 us before the strobe."""
+# open loop after the release: a twin in auto-zero holds inv, ninv and ref at their sampled levels
+# through noiseless 10 Mohm, which is below the weighting's reach at 2 pF
+AMPLIFY = """vdvdd dvdd 0 {{dvdd}}
+vavdd avdd 0 {{vdd}}
+vaz az 0 {{vdd}}
+vazb azb 0 0
+vopen open 0 0
+vopenb openb 0 {{vdd}}
+ipre avdd ipre 2u
+ipre2 avdd ipre2 2u
+vvbg vbg 0 dc 1.07 ac 1
+xhold dvdd avdd 0 vbg ipre az azb held heldref preamp
+xholdload dvdd 0 held heldref 0 q latch
+xdut dvdd avdd 0 vbg ipre2 open openb out ref preamp
+xload dvdd 0 out ref 0 q2 latch
+rinv xhold.inv xdut.inv 10meg noisy=0
+rninv xhold.ninv xdut.ninv 10meg noisy=0
+rref heldref ref 10meg noisy=0
+.nodeset v(out)={out} v(ref)={ref} v(xdut.inv)={inv} v(xdut.ninv)={ninv}
+.options method=gear
+.control
+noise v(out, ref) vvbg dec 20 1 10g
+setplot noise1
+wrdata amplify.txt onoise_spectrum
+.endc
+"""
+
+# latch at the strobe: the noise twin has p1 and p2 held near their reset level through noiseless
+# 1 kohm, so the density is its input pair's in the integration phase; the free twin gives the window,
+# from the clock edge until op and on have left ground by a tenth of dvdd
+LATCH = """vdvdd dvdd 0 {{dvdd}}
+vclk clk 0 {{dvdd}}
+vlevel level 0 {level}
+vdiff inp level dc 0 ac 1
+xlatch dvdd 0 inp level clk q latch
+rp1 xlatch.p1 0 1k noisy=0
+rp2 xlatch.p2 0 1k noisy=0
+vstrobe strobe 0 pwl(0 0 10n 0 10.05n {{dvdd}})
+xfree dvdd 0 level level strobe qfree latch
+.options method=gear
+.control
+noise v(xlatch.p1, xlatch.p2) vdiff dec 20 1 100g
+setplot noise1
+wrdata latch.txt inoise_spectrum
+tran 1p 20n
+meas tran edge when v(strobe)={{dvdd/2}} rise=1
+meas tran leave when v(xfree.op)={{dvdd/10}} rise=1
+echo "latch_edge = $&edge"
+echo "latch_leave = $&leave"
+.endc
+"""
+
+
+def figures(log, names):
+    """Named figures echoed by a run; every one must be there."""
+    found = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.M))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"the run printed no {', '.join(missing)}")
+    return {name: float(found[name]) for name in names}
+
+
+def spectrum(path, columns):
+    """Frequency and the density columns of a wrdata file, one pair per vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns or data.shape[0] < 2:
+        raise MeasureError(f"{path.name} does not hold {columns} spectra")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def preamp_step(folder, header, netlist):
+    """Pole of the preamplifier in its amplifying phase and its gain at the strobe, from a 1 mV step 3.5 us before it."""
     log = spice.run(folder, "step", f"* preamplifier step\n{header}\n{netlist}\n{STEP}")
-    found = dict(re.findall(r"^(step_settled|step_strobe) = ([-+0-9.eE]+)\s*$", log, re.M))
-    if set(found) != {"step_settled", "step_strobe"}:
-        raise MeasureError("the step run printed no step figures")
-    settled, strobe = float(found["step_settled"]), float(found["step_strobe"])
-    print(f"preamp_step_gain = {abs(settled) / 1e-3:.2f}")
-    return step_pole(settled, strobe, SAMPLE_GAP)
+    found = figures(log, ("step_settled", "step_strobe"))
+    settled, strobe = found["step_settled"], found["step_strobe"]
+    print(f"preamp_step_gain = {abs(settled) / STEP_SIZE:.2f}")
+    print(f"preamp_strobe_gain = {abs(strobe) / STEP_SIZE:.2f}")
+    return step_pole(settled, strobe, SAMPLE_GAP), abs(strobe) / STEP_SIZE
 
 
-def main():
-    header, netlist, folder = spice.environment()
-    pole = preamp_pole(folder, header, netlist)
-    print(f"preamp_pole_khz = {pole / 1e3:.2f}")
+def reference_noise(folder, header, netlist):
+    """Output density of the reference at code 16, state A."""
     start = spice.nodeset(spice.settle(folder, header, netlist, fixture.reference(0, 16)))
     circuit = fixture.reference(0, 16, supply="vavdd avdd 0 dc {vdd} ac 1")
     spice.run(folder, "noise", f"* noise\n{header}\n{netlist}\n{circuit}{start}\n{ANALYSIS}")
     data = np.loadtxt(folder / "noise.txt", ndmin=2)
     if data.shape[1] < 2 or not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0):
         raise MeasureError("noise.txt is not frequency and a positive density")
-    freq, density = data[:, 0], data[:, 1]
+    return data[:, 0], data[:, 1]
+
+
+def corner_celsius(header):
+    found = re.findall(r"^\.temp\s+([-+0-9.eE]+)\s*$", header, re.M | re.I)
+    if len(found) != 1:
+        raise MeasureError("the header does not give one temperature")
+    return float(found[0])
+
+
+def main():
+    header, netlist, folder = spice.environment()
+    celsius = corner_celsius(header)
+    pole, gain = preamp_step(folder, header, netlist)
+    print(f"preamp_pole_khz = {pole / 1e3:.2f}")
+
+    freq, density = reference_noise(folder, header, netlist)
     at_10k = 10 ** float(np.interp(4.0, np.log10(freq), np.log10(density)))
     print(f"noise_10k_nv = {at_10k * 1e9:.2f}")
     print(f"noise_100_nv = {10 ** float(np.interp(2.0, np.log10(freq), np.log10(density))) * 1e9:.2f}")
-    print(f"decision_noise_uv = {decision_noise(freq, density, pole, SAMPLE_GAP) * 1e6:.2f}")
+    terms = {"reference": decision_noise(freq, density, pole, SAMPLE_GAP)}
+
+    switches = " ".join(f"onoise_n.xdut.{name}.nsg13_hv_nmos" for name in SWITCHES)
+    log = spice.run(folder, "autozero", f"* auto-zero noise\n{header}\n{netlist}\n{AUTOZERO.format(switches=switches)}")
+    level = figures(log, ("level_out", "level_inv", "level_ninv", "level_ref",
+                          "capacitor_input", "capacitor_hold", "capacitor_ref"))
+    terms["hold"] = kt_over_c(level["capacitor_hold"], celsius)
+    terms["input"] = kt_over_c(level["capacitor_input"], celsius)
+    terms["ref"] = kt_over_c(level["capacitor_ref"], celsius) / gain
+    freq, (total, *parts) = spectrum(folder / "autozero.txt", 1 + len(SWITCHES))
+    terms["autozero"] = sampled_noise(freq, without_parts(total, parts), SAMPLE_GAP)
+
+    amplify = AMPLIFY.format(out=level["level_out"], ref=level["level_ref"], inv=level["level_inv"], ninv=level["level_ninv"])
+    spice.run(folder, "amplify", f"* amplifying phase noise\n{header}\n{netlist}\n{amplify}")
+    freq, (output,) = spectrum(folder / "amplify.txt", 1)
+    terms["amplify"] = sampled_noise(freq, output, SAMPLE_GAP) / gain
+
+    log = spice.run(folder, "latch", f"* latch noise\n{header}\n{netlist}\n{LATCH.format(level=level['level_out'])}")
+    edge = figures(log, ("latch_edge", "latch_leave"))
+    window = edge["latch_leave"] - edge["latch_edge"]
+    if not 0 < window < 10e-9:
+        raise MeasureError(f"the latch window of {window * 1e9:.3g} ns is not a decision")
+    print(f"latch_window_ns = {window * 1e9:.3f}")
+    freq, (latch,) = spectrum(folder / "latch.txt", 1)
+    terms["latch"] = window_noise(freq, latch, window) / gain
+
+    for name, value in terms.items():
+        print(f"{name}_uv = {value * 1e6:.2f}")
+    print(f"decision_noise_uv = {quadrature(terms) * 1e6:.2f}")
 
 
 if __name__ == "__main__":
