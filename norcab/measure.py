@@ -262,3 +262,11 @@ def quadrature(terms):
     if np.any(values < 0):
         raise MeasureError("an rms term cannot be negative")
     return math.sqrt(float(np.sum(values ** 2)))
+
+
+def step_density(freq, sigma, step):
+    """One-sided density of a random level held for `step` s with rms sigma (a trrandom source)."""
+    freq = _finite("frequency", freq)
+    if not (sigma >= 0 and step > 0):
+        raise MeasureError("the rms must not be negative and the step must be positive")
+    return sigma * np.sqrt(2 * step) * np.abs(np.sinc(freq * step))

@@ -5,7 +5,7 @@ import pytest
 
 from norcab.measure import (MeasureError, average, box_drift_ppm, dac_linearity, decision_noise, double_injection, half_step,
                             phase_margin, saturation_margin, settling_time, step_pole, switch_drop, worst)
-from norcab.measure import kt_over_c, quadrature, sampled_noise, window_noise, without_parts
+from norcab.measure import kt_over_c, quadrature, sampled_noise, step_density, window_noise, without_parts
 from norcab.waves import edges, read_table
 
 
@@ -299,3 +299,14 @@ def test_noise_terms_reject_garbled_input():
                  lambda: quadrature({"first": float("nan")})):
         with pytest.raises(MeasureError):
             call()
+
+
+def test_step_density_holds_the_whole_variance():
+    step, sigma = 250e-9, 3e-6
+    freq = np.linspace(0, 4000 / step, 4_000_001)
+    density = step_density(freq, sigma, step)
+    assert math.sqrt(np.trapezoid(density ** 2, freq)) == pytest.approx(sigma, rel=1e-3)
+    assert density[0] == pytest.approx(sigma * math.sqrt(2 * step))
+    for args in ((freq, -1e-6, step), (freq, sigma, 0.0), (np.array([np.nan]), sigma, step)):
+        with pytest.raises(MeasureError):
+            step_density(*args)
