@@ -29,6 +29,7 @@ SAMPLE_GAP = 3.5e-6
 STEP_SIZE = 1e-3
 SWITCHES = ("xsaz", "xsbias", "xsref", "xdaz", "xdbias", "xdref")
 NOISE_STEP = 250e-9
+NOISE_EDGE = 25e-9
 COUPLING = 0.01
 
 # auto-zero until 10 us, then a 1 mV step on vbg at 11 us, read 3.5 us after the step and once settled;
@@ -208,11 +209,15 @@ def noise_sources(terms, level, pole):
              f"* each source steps every {NOISE_STEP * 1e9:.0f} ns and reaches its node through a capacitor of "
              f"{COUPLING:g} of the node's own",
              "* vbg's share is coupled at inv, because the driver's loop would cancel a source on vbg itself "
-             "and vbg reaches a decision only through the input capacitor"]
+             "and vbg reaches a decision only through the input capacitor",
+             f"* a resistor gives each step an edge of {NOISE_EDGE * 1e9:.0f} ns, because a bare step into a capacitor "
+             "stops the transient"]
     for name, node, capacitance, share in sources:
         sigma = share / unit * (1 + 1 / COUPLING)
+        coupling = COUPLING * capacitance
         lines.append(f"vnoise_{name} noise_{name} 0 dc 0 trrandom(2 {NOISE_STEP:.4g} 0 {sigma:.6g} 0)")
-        lines.append(f"cnoise_{name} {node} noise_{name} {COUPLING * capacitance:.6g}")
+        lines.append(f"rnoise_{name} noise_{name} edge_{name} {NOISE_EDGE / coupling:.6g}")
+        lines.append(f"cnoise_{name} {node} edge_{name} {coupling:.6g}")
     return "\n".join(lines) + "\n"
 
 

@@ -1,19 +1,59 @@
 # Noise in one decision
 
-The noise bench estimates the rms noise of `vbg` in one decision from `.noise` of the reference (code 16, state A): the density is weighted by the difference of two samples 3.5 us apart and by one pole at the preamplifier's bandwidth in its amplifying phase. The row of the project's own holds it to 50 uV, the share that the difference budget gives it.
+A decision compares `vbg` at the auto-zero release with `vbg` at the strobe 3.5 us later, through the preamplifier. Its noise is every uncorrelated term that moves `out` against `ref` between those two instants, added in quadrature. Transients carry no device noise, so the noise bench estimates the figure from `.noise` and kT/C, and `make noisy_seeds` runs the powerup bench with seeded sources of the same size. The row of the project's own holds the estimate to 50 uV, the share that the difference budget gives it.
 
-After the HBT array change the core runs at an eightfold lower current density with R2/R1 of 3.75 instead of 3.22, and the density at 10 kHz rose from 98 to 112 nV/rtHz at tt (noise bench, extracted core). For a flat density d and a pole p the estimate is d times the root of pi p (1 - exp(-2 pi p 3.5 us)).
+## Terms
 
-## The preamplifier's pole
+| term | source | weighting |
+|---|---|---|
+| reference | `.noise` of `vbg` at code 16, state A | 4 sin^2(pi f 3.5 us) and one pole at the preamplifier's bandwidth |
+| hold | kT/C of the hold capacitor on `ninv` at the corner's temperature | none |
+| input | kT/C of the input capacitor on `inv` | none |
+| ref | kT/C of the capacitor on `ref` | divided by the gain at the strobe |
+| autozero | `.noise` of `inv` against `ninv` with the auto-zero closed, the switches' spectra taken out | 2 sin^2(pi f 3.5 us) |
+| amplify | `.noise` of `out` against `ref` in the open-loop amplifying phase | 2 sin^2(pi f 3.5 us), divided by the gain at the strobe |
+| latch | input density of the latch pair in its integration phase | averaged over the window from the clock edge until `op` leaves ground by a tenth of DVDD, divided by the gain at the strobe |
 
-Up to the first attempt the bench took the pole as a fixed 130 kHz. The preamplifier's step response shows less. The bench now runs the preamplifier and latch in the set-up of the preamp_az bench (auto-zero, release, a 1 mV step on `vbg`), subtracts a twin without the step so that the slow tail of the auto-zero release drops out, and takes the pole from the share of the step reached 3.5 us after it. With the 1 pF load and hold capacitors that gave 68.4 kHz at tt, 60.8 kHz at slow and 87.6 kHz at fast (signoff sim noise, extracted core), and an estimate of 44.6, 33.4 and 63.0 uV.
+The preamplifier's pole and its gain at the strobe come from its step response at the corner. The bench runs the preamplifier and latch in the set-up of the preamp_az bench (auto-zero, release, a 1 mV step on `vbg`), subtracts a twin without the step so that the slow tail of the release drops out, and takes the pole from the share of the step reached 3.5 us after it. For a flat density d and a pole p the reference term is d times the root of pi p (1 - exp(-2 pi p 3.5 us)).
+
+The preamplifier's own noise is present in both samples, so the weight 4 sin^2 of the double sampling is split between the release and the strobe, and its flicker noise below some 50 kHz cancels. The switches' noise is taken out of the auto-zero spectrum because the kT/C terms stand for it. Inside the auto-zero loop the switch leaves less than kT/C on `inv` (33.8 uV in the bench's auto-zero spectrum against 53.8 uV of kT/C at fast with 2 pF), so the estimate is on the safe side there. The capacitances are read from the operating point, so the bcs capacitors of the fast corner give a little more than the drawn value would.
+
+The reference term alone was the whole estimate up to the second attempt, which is why the earlier figures in the attempts table are lower than the ones below.
+
+## Seeded noise in the powerup bench
+
+`make noisy_seeds` runs the noise bench at fast, which writes `noise_sources.inc`, and then the powerup bench through `runs/noisy.toml` for the nominal case and the ten seeds, with that file added to every run. Each source is a Gaussian trrandom level held for 250 ns, so it is seeded with the run, and it reaches its node through 1% of the node's capacitor and a resistor that gives each step a 25 ns edge. A bare step into the capacitor stopped the transient with a time step too small. The rms of each source is set so that, weighted like the reference term, it gives its own share of the estimate: the reference term and the preamplifier's terms on `inv`, and the hold term on `ninv`. The reference's share is placed on `inv` as well, because the driver's loop would cancel a source on `vbg` itself, and `vbg` reaches a decision only through the input capacitor. Every run's state difference and every failed run go to `runs/noisy_seeds.log`.
+
+## Figures
+
+Noise bench, `signoff sim signoff/norcab.toml noise --corner X --samples 0`, extracted core, 2026-12-26, in uV.
+
+| term | tt, 2 pF | slow, 2 pF | fast, 2 pF | tt, 8 pF | slow, 8 pF | fast, 8 pF |
+|---|---|---|---|---|---|---|
+| reference | 44.61 | 33.42 | 63.04 | 42.14 | 31.50 | 58.36 |
+| hold | 45.47 | 38.22 | 53.78 | 22.75 | 19.12 | 26.91 |
+| input | 45.47 | 38.22 | 53.78 | 22.75 | 19.12 | 26.91 |
+| ref | 1.44 | 1.11 | 1.97 | 1.29 | 1.00 | 1.74 |
+| autozero | 69.35 | 58.19 | 82.27 | 41.70 | 35.45 | 48.67 |
+| amplify | 21.10 | 17.50 | 26.07 | 19.57 | 16.35 | 23.91 |
+| latch | 10.52 | 7.30 | 14.84 | 9.42 | 6.59 | 13.15 |
+| decision noise | 107.21 | 88.23 | 132.03 | 70.87 | 57.38 | 89.28 |
+
+The preamplifier's pole is 68.4, 60.8 and 87.6 kHz at tt, slow and fast with 2 pF, and 61.1, 54.6 and 75.2 kHz with 8 pF. The gain at the strobe rises from 38.6 to 43.6 at fast with 8 pF, because less of a step on `vbg` is lost to the gate capacitance of the pair.
 
 ## Attempts
 
-| attempt | change | decision noise (extracted core, signoff sim noise) | cost | kept |
+| attempt | change | decision noise | cost | kept |
 |---|---|---|---|---|
-| first cut | loop at about 0.55 MHz, 16 uA output limit, pole taken as 130 kHz | 58.1 (tt), 69.6 (fast) uV on the schematic | | |
-| 1 | Miller capacitor 5.8 to 8.7 pF (76 x 76 um), loop unity gain 0.36 to 0.26 MHz at fast | 80.2 to 74.7 uV at fast, pole taken as 130 kHz | 50% more capacitor area, slower settling after each swap | no |
-| 2 | preamplifier load and hold capacitors 1 to 1.6 pF each (32.7 x 32.7 um cmim), pole measured | 31.4 (tt), 23.4 (slow), 45.3 (fast) uV, poles 43.0, 38.3 and 55.0 kHz | the powerup run at slow kept code 14 instead of 15 and ended 0.52 mV apart instead of 0.17: the last trial was 0.34 mV low in state B, 15 mV at the latch after the step gain, and was still read as high | no |
+| first cut | loop at about 0.55 MHz, 16 uA output limit, pole taken as 130 kHz | reference term 58.1 (tt), 69.6 (fast) uV on the schematic | | |
+| 1 | Miller capacitor 5.8 to 8.7 pF (76 x 76 um), loop unity gain 0.36 to 0.26 MHz at fast | reference term 80.2 to 74.7 uV at fast, pole taken as 130 kHz | 50% more capacitor area, slower settling after each swap | no |
+| 2 | preamplifier load and hold capacitors 1 to 1.6 pF each (32.7 x 32.7 um cmim), pole measured | reference term 31.4 (tt), 23.4 (slow), 45.3 (fast) uV, poles 43.0, 38.3 and 55.0 kHz | the powerup run at slow kept code 14 instead of 15 and ended 0.52 mV apart instead of 0.17: the last trial was 0.34 mV low in state B, 15 mV at the latch after the step gain, and was still read as high | no |
+| 3a | core current 1.5 times (every R1 and R2 unit 64 to 42.7 um long), schematic core, 2 pF | 103.74 (tt), 85.93 (slow), 126.21 (fast) uV against 107.09, 88.17 and 131.78 on the same schematic; reference term 35.5, 26.7 and 49.7 uV | about 10 uA more from AVDD, mirror and cascodes away from their gm/ID, a new core layout | no |
+| 3b | input and hold capacitors 2 to 4 pF each (51.6 x 51.6 um) | 85.37 (tt), 69.87 (slow), 105.90 (fast) uV | loop phase margin 56.0 to 52.9 deg at fast | no |
+| 3c | input and hold capacitors 2 to 8 pF each (73 x 73 um) | 70.87 (tt), 57.38 (slow), 89.28 (fast) uV | about 8,000 um^2 more capacitor; loop phase margin 56.0 to 48.0 deg at fast and 55.8 to 47.9 deg at ff_hot_low; auto-zero unity gain near 0.4 MHz; calibration about 1 to 1.6 us longer | yes |
 
-With the estimate at the measured pole the row is met at tt (44.6 uV) and slow (33.4 uV) and missed at fast (63.0 uV), with the 1 pF capacitors kept. The second attempt shows why a narrower preamplifier does not serve: with a time constant of 4.2 us at slow the strobe, 3.5 us after the release, still sees the tail of the release and of the swap glitch, and a one-LSB trial turned. The weighting peaks near 140 kHz, above the preamplifier's pole and well below the loop's unity gain, so the loop's bandwidth does not set the estimate either. What remains is a lower noise density, which needs more core current (the density falls with its square root, so about 1.6 times the 20 uA of the core for the fast corner), or a longer state B, which changes the calibration sequence. Neither has been tried, and the row stays in `signoff/pending` with its best figure.
+The core current costs no decision time, but it lowers only the reference term, which is no longer the largest, and it needs the core drawn again, so it was left out. The input and hold capacitors cost no decision time either. The amplifying phase does not see them, since `inv` and `ninv` only hold after the release, so the preamplifier's pole and the strobe stay where they were. The auto-zero loop, with the input capacitor on `out` while it is closed, slows to a unity gain of 0.405 MHz at fast and 0.429 MHz at slow (preamp_az bench), about 7.5 time constants in the 3 us auto-zero. The hold time constant stays far above its row (2,290 us at fast, 41,400 us at slow). With 8 pF the powerup runs of the extracted core still end on code 15 at slow and fast, 0.179 and 0.279 mV apart (0.173 and 0.262 mV with 2 pF), and the release offset that preamp_az reports falls to 21.8 uV at fast and 17.6 uV at slow.
+
+The input capacitor also loads `vbg`, and that is what costs the phase margin. The row still holds at 48 deg against 45, with little to spare, so 8 pF is the most that the driver's loop carries as it stands.
+
+With 8 pF the row is missed at every corner: 70.9 uV at tt, 57.4 uV at slow and 89.3 uV at fast. The preamplifier's sampled noise and the reference's output noise are of the same size now. Below 50 uV at fast each term would need about half its present figure. For the auto-zero term that means about four times the capacitance that `out` carries while the auto-zero is closed. Most of it is the input capacitor, which the driver's loop cannot carry, and the rest the load and ref capacitors, which slow the amplifying phase as in the second attempt. For the reference term it means a core at about four times its current, beyond the 35 uA that the supply has to spare.
