@@ -8,8 +8,9 @@ include mk/crossings.mk
 include mk/flow.mk
 include mk/dac.mk
 include mk/model.mk
+include mk/noisy.mk
 
-.PHONY: all logic tables sim test unit signoff pending long clean
+.PHONY: all logic tables sim test unit signoff pending long noisy_seeds clean
 
 all: logic
 
