@@ -29,7 +29,7 @@ xdac avdd 0 g da db t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b half halfb trim_dac
 xbias avdd 0 g vbg vcp vcn vnb ipre pre_en pre_enb bias
 xdrv avdd 0 {x_driver} vbg vnb driver
 * preamplifier input capacitor and the reference buffer of the adc
-cin vbg 0 8p
+cin vbg 0 2p
 cload vbg 0 10p
 rpre ipre 0 100k
 * the extracted core ties each resistor body net to ground through 1e15 ohm only, below the

@@ -34,10 +34,9 @@ xdaz inv azb inv vss sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.
 xdbias ninv azb ninv vss sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xdref ref azb ref vss sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
-* input and matched hold capacitor, 8 pF each for about 26 uV of kT/C at 105 C; the auto-zero
-* loop then crosses unity near 0.4 MHz, so the 3 us auto-zero holds about 7.5 time constants
-xcin inv vbg cap_cmim w=73u l=73u
-xcbias ninv vss cap_cmim w=73u l=73u
+* input and matched hold capacitor, 2 pF each
+xcin inv vbg cap_cmim w=36.5u l=36.5u
+xcbias ninv vss cap_cmim w=36.5u l=36.5u
 
 * load and matched ref capacitor, 1 pF each
 * out and ref must carry the same capacitance, or the latch kickback becomes an offset

@@ -49,11 +49,13 @@ The preamplifier's pole is 68.4, 60.8 and 87.6 kHz at tt, slow and fast with 2 p
 | 1 | Miller capacitor 5.8 to 8.7 pF (76 x 76 um), loop unity gain 0.36 to 0.26 MHz at fast | reference term 80.2 to 74.7 uV at fast, pole taken as 130 kHz | 50% more capacitor area, slower settling after each swap | no |
 | 2 | preamplifier load and hold capacitors 1 to 1.6 pF each (32.7 x 32.7 um cmim), pole measured | reference term 31.4 (tt), 23.4 (slow), 45.3 (fast) uV, poles 43.0, 38.3 and 55.0 kHz | the powerup run at slow kept code 14 instead of 15 and ended 0.52 mV apart instead of 0.17: the last trial was 0.34 mV low in state B, 15 mV at the latch after the step gain, and was still read as high | no |
 | 3a | core current 1.5 times (every R1 and R2 unit 64 to 42.7 um long), schematic core, 2 pF | 103.74 (tt), 85.93 (slow), 126.21 (fast) uV against 107.09, 88.17 and 131.78 on the same schematic; reference term 35.5, 26.7 and 49.7 uV | about 10 uA more from AVDD, mirror and cascodes away from their gm/ID, a new core layout | no |
-| 3b | input and hold capacitors 2 to 4 pF each (51.6 x 51.6 um) | 85.37 (tt), 69.87 (slow), 105.90 (fast) uV | loop phase margin 56.0 to 52.9 deg at fast | no |
-| 3c | input and hold capacitors 2 to 8 pF each (73 x 73 um) | 70.87 (tt), 57.38 (slow), 89.28 (fast) uV | about 8,000 um^2 more capacitor; loop phase margin 56.0 to 48.0 deg at fast and 55.8 to 47.9 deg at ff_hot_low; auto-zero unity gain near 0.4 MHz; calibration about 1 to 1.6 us longer | yes |
+| 3b | input and hold capacitors 2 to 4 pF each (51.6 x 51.6 um) | 85.37 (tt), 69.87 (slow), 105.90 (fast) uV | loop phase margin 56.0 to 52.9 deg at fast; the powerup run at slow on the deck with the logic's supply current ended 3.67 mV apart | no |
+| 3c | input and hold capacitors 2 to 8 pF each (73 x 73 um) | 70.87 (tt), 57.38 (slow), 89.28 (fast) uV | about 8,000 um^2 more capacitor; loop phase margin 56.0 to 48.0 deg at fast and 55.8 to 47.9 deg at ff_hot_low; the nominal powerup run at fast on the deck with the logic's supply current stopped at 51 us with a time step too small in an HBT of the core | no |
 
-The core current costs no decision time, but it lowers only the reference term, which is no longer the largest, and it needs the core drawn again, so it was left out. The input and hold capacitors cost no decision time either. The amplifying phase does not see them, since `inv` and `ninv` only hold after the release, so the preamplifier's pole and the strobe stay where they were. The auto-zero loop, with the input capacitor on `out` while it is closed, slows to a unity gain of 0.405 MHz at fast and 0.429 MHz at slow (preamp_az bench), about 7.5 time constants in the 3 us auto-zero. The hold time constant stays far above its row (2,290 us at fast, 41,400 us at slow). With 8 pF the powerup runs of the extracted core still end on code 15 at slow and fast, 0.179 and 0.279 mV apart (0.173 and 0.262 mV with 2 pF), and the release offset that preamp_az reports falls to 21.8 uV at fast and 17.6 uV at slow.
+The core current costs no decision time, but it lowers only the reference term, and the preamplifier's terms are larger. It also needs the core drawn again, so it was left out.
 
-The input capacitor also loads `vbg`, and that is what costs the phase margin. The row still holds at 48 deg against 45, with little to spare, so 8 pF is the most that the driver's loop carries as it stands.
+The input and hold capacitors cost no decision time either. The amplifying phase does not see them, since `inv` and `ninv` only hold after the release, so the preamplifier's pole and the strobe stay where they were. The auto-zero loop carries the input capacitor on `out` while it is closed, and its unity gain falls to 0.67 MHz at fast with 4 pF and to 0.405 MHz with 8 pF (preamp_az bench), against 0.96 MHz at ff_hot_low with 2 pF (`runs/crossings.log`), still 7.5 time constants or more in the 3 us auto-zero. The hold time constant stays far above its row (1,317 us at fast with 4 pF, 2,290 us with 8 pF). The input capacitor also loads `vbg`, and that is what costs the loop's phase margin.
 
-With 8 pF the row is missed at every corner: 70.9 uV at tt, 57.4 uV at slow and 89.3 uV at fast. The preamplifier's sampled noise and the reference's output noise are of the same size now. Below 50 uV at fast each term would need about half its present figure. For the auto-zero term that means about four times the capacitance that `out` carries while the auto-zero is closed. Most of it is the input capacitor, which the driver's loop cannot carry, and the rest the load and ref capacitors, which slow the amplifying phase as in the second attempt. For the reference term it means a core at about four times its current, beyond the 35 uA that the supply has to spare.
+With the present deck (no logic supply current) the powerup runs with 8 pF ended on code 15 at tt, slow and fast, 0.227, 0.179 and 0.279 mV apart, against 0.218, 0.173 and 0.262 mV with 2 pF. On the deck that adds the logic's supply current (the main branch's working copy of 2026-12-26), two runs failed. With 8 pF the nominal run at fast stopped at 51 us in an HBT of the core, while the two seeds at fast finished. With 4 pF the nominal run at slow ended on code 15 but 3.67 mV apart: `vbg` fell 13 mV and rose 23 mV at 76 us, with no logic signal changing, and was still 3 mV low when the check phase read it. With 2 pF both runs finished, 0.262 mV apart at fast and 0.173 mV at slow. Neither failure is explained, so the capacitors stay at 2 pF until they are.
+
+The row is missed at every corner: 107.2 uV at tt, 88.2 uV at slow and 132.0 uV at fast with 2 pF, and 70.9, 57.4 and 89.3 uV at best with 8 pF. With 8 pF the preamplifier's sampled noise and the reference's output noise are of the same size. Below 50 uV at fast each term would need about half of its figure with 8 pF. For the auto-zero term that means about four times the capacitance that `out` carries while the auto-zero is closed. Most of it is the input capacitor, which the driver's loop cannot carry, and the rest the load and ref capacitors, which slow the amplifying phase as in the second attempt. For the reference term it means a core at about four times its current, beyond the 35 uA that the supply has to spare.
