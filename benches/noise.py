@@ -2,15 +2,9 @@
 """Output noise of the reference from .noise at code 16 in state A, and an estimate of the noise in one decision.
 
 A decision compares two samples of vbg 3.5 us apart (auto-zero release, then the strobe), and every
-uncorrelated term below adds in quadrature. The figure is an estimate from .noise and kT/C, because a
-transient carries no device noise.
-
-    reference   vbg density weighted by 4 sin^2(pi f dt) and the preamplifier's measured pole
-    hold, input kT/C of the hold and input capacitors at the corner's temperature
-    ref         kT/C of the latch's ref capacitor, over the preamplifier's gain at the strobe
-    autozero    the preamplifier's own noise on inv - ninv with the auto-zero closed, switches taken out
-    amplify     its output noise in the open-loop amplifying phase, over the gain at the strobe
-    latch       the latch's input noise over its integration window, over the gain at the strobe
+uncorrelated term of it adds in quadrature: the reference's output noise, kT/C of the input, hold and
+ref capacitors, the preamplifier's own noise with the auto-zero closed and while it amplifies, and the
+latch's. The figure is an estimate from .noise and kT/C, because a transient carries no device noise.
 """
 
 import os
