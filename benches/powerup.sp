@@ -15,9 +15,9 @@ vdvdd dvdd_s 0 {dvdd}
 rdvdd dvdd_s dvdd 2
 cdvdd dvdd 0 100p
 
-* clock 2 MHz through 1 kohm with 1 ns edges; it stops after 200 cycles (100 us), after done
-* at every corner, as a system may stop it once calibrated, because each edge costs time points
-.param clock_cycles = 200
+* clock 2 MHz through 1 kohm with 1 ns edges; it stops after 190 cycles (95 us), 6 us after done
+* at slow, as a system may stop it once calibrated, because each edge costs time points
+.param clock_cycles = 190
 vclk clk_s 0 pulse(0 {dvdd} 0 1n 1n 249n 500n {clock_cycles})
 rclk clk_s clk 1k
 
@@ -35,7 +35,7 @@ cload vbg 0 10p
 
 .control
 save v(vbg) v(clk) v(done) v(error) v(xdut.swap) v(xdut.az) v(xdut.strobe) v(xdut.rdy) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.half) v(xdut.xcore.c1) v(xdut.xcore.c2) v(avdd) i(vavdd) i(vdvdd)
-tran 50n 130u uic
+tran 50n 115u uic
 set wr_singlescale
 set wr_vecnames
 wrdata powerup.txt v(vbg) v(clk) v(done) v(error) v(xdut.swap) v(xdut.az) v(xdut.strobe) v(xdut.rdy) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.half) v(xdut.xcore.c1) v(xdut.xcore.c2) v(avdd) i(vavdd) i(vdvdd)

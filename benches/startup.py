@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from norcab import spice, waves  # noqa: E402
+from norcab import fixture, spice, waves  # noqa: E402
 from norcab.measure import MeasureError, average, settling_time  # noqa: E402
 
 # name: (avdd source, dvdd source, end of the avdd ramp in s, stop time in s, initial conditions)
@@ -49,8 +49,7 @@ xdac avdd 0 g da db t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b half halfb trim_dac
 xbias avdd 0 g vbg vcp vcn vnb ipre pre_en pre_enb bias
 xdrv avdd 0 xa vbg vnb driver
 xdetect dvdd 0 vbg rdy vbg_detect
-cin vbg 0 2p
-cload vbg 0 10p
+{load}
 rpre ipre 0 100k
 {ic}
 * reltol 1e-5: at 1e-4 the avdd_first case stopped at tt with a NaN in the hbt self-heating
@@ -77,7 +76,7 @@ def main():
     probes, count = injectors(netlist)
     starts, injections, peaks, collectors = [], [], [], []
     for name, (avdd, dvdd, ramp_end, stop, ic) in CASES.items():
-        body = CIRCUIT.format(avdd=avdd, dvdd=dvdd, ic=ic, stop=f"{stop * 1e6:g}u", name=name, injectors=probes)
+        body = CIRCUIT.format(avdd=avdd, dvdd=dvdd, ic=ic, load=fixture.VBG_LOAD, stop=f"{stop * 1e6:g}u", name=name, injectors=probes)
         spice.run(folder, name, f"* startup {name}\n{header}\n{netlist}\n{body}", minutes=25)
         data = waves.read_table(folder / f"{name}.txt")
         time, vbg = data["time"], data["v(vbg)"]

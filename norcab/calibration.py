@@ -41,5 +41,5 @@ def whole_circuit(folder, stop_us, dvdd, step_ns=50, supply=FAST_RAMP, ripple=No
     deck = replace_line(deck, r"^\.param trst = .*$", ".param trst = {0.2u + 1u*min(3.0/vdd, 1)}")
     if clock_cycles is not None:
         deck = replace_line(deck, r"^\.param clock_cycles = .*$", f".param clock_cycles = {clock_cycles}")
-    deck = replace_line(deck, r"^tran 50n 130u uic$", f"stop when v(done) > {dvdd / 2}\ntran {step_ns}n {stop_us}u uic")
+    deck = replace_line(deck, r"^tran 50n 115u uic$", f"stop when v(done) > {dvdd / 2}\ntran {step_ns}n {stop_us}u uic")
     return re.sub(r"(?im)^\.end\s*$", "", deck)

@@ -17,6 +17,11 @@ def levels(state, code, half=True, high="vdd"):
     return "\n".join(lines)
 
 
+# preamplifier input capacitor and the reference buffer of the adc
+VBG_LOAD = """cin vbg 0 2p
+cload vbg 0 10p"""
+
+
 def reference(state, code, x_core="x", x_driver="x", supply="vavdd avdd 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})", half=True,
               high="vdd"):
     """The analog blocks as they sit in norcab, with the preamplifier input and the 10 pF load."""
@@ -28,9 +33,7 @@ xcore avdd 0 vbg {x_core} g da db vcp vcn swap swapb core
 xdac avdd 0 g da db t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b half halfb trim_dac
 xbias avdd 0 g vbg vcp vcn vnb ipre pre_en pre_enb bias
 xdrv avdd 0 {x_driver} vbg vnb driver
-* preamplifier input capacitor and the reference buffer of the adc
-cin vbg 0 2p
-cload vbg 0 10p
+{VBG_LOAD}
 rpre ipre 0 100k
 * the extracted core ties each resistor body net to ground through 1e15 ohm only, below the
 * pivot tolerance, so .op found a singular matrix; 1e12 ohm from every node gives them a dc path
