@@ -1,26 +1,29 @@
-preamp_az bench: auto-zero loop stability, step gain and hold of the preamplifier
+preamp_az bench: auto-zero loop stability, decision offset, step gain and hold of the preamplifier
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .include ../spice/preamp.spice
 .include ../spice/latch.spice
+.include ../spice/level_up.spice
 
 .options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7
+
+* held run, then 1 mV on vbg where the swap comes
+.param vbgstep=0
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vdvddload dvddload 0 {dvdd}
 vdvddac dvddac 0 {dvdd}
 
-* transient: auto-zero until 10 us, release, 1 mV step on vbg at 11 us, strobe at 75 us
+* transient: auto-zero until 10 us, released through the level_up as in the chip
 ipre avdd ipresrc 2u
 ripre ipresrc ipre 10k
-vaz azsrc 0 pwl(0 {vdd} 10u {vdd} 10.02u 0)
-raz azsrc az 2k
-vazb azbsrc 0 pwl(0 0 10u 0 10.02u {vdd})
-razb azbsrc azb 2k
-vvbg vbgsrc 0 pwl(0 1.07 11u 1.07 11.1u 1.071)
+vaz azsrc 0 pwl(0 {dvdd} 10u {dvdd} 10.002u 0)
+raz azsrc az_lv 1k
+xlu dvddload avdd 0 az_lv az azb level_up
+vvbg vbgsrc 0 pwl(0 1.07 10.5u 1.07 10.6u {1.07+vbgstep})
 rvbg vbgsrc vbg 200
 cvbg vbg 0 10p
 xdut dvdd avdd 0 vbg ipre az azb out ref preamp
@@ -86,36 +89,72 @@ else
   echo "no unity crossing of the auto-zero loop gain"
 end
 
+* held run, then the step run, both sampled every 10 ns: release at sample 1000, swap at
+* 1050, strobe instant of the sequence at 1350, settled at 2550, strobe at 7500
+* the held figures cross to the step run as variables, because vectors stay in their own plot
+set held_found = 0
+tran 10n 80u
+linearize v(out) v(ref)
+let diff = v(out) - v(ref)
+if length(diff) > 7600
+  let held_strobe = diff[1350]
+  let held_settled = diff[2550]
+  set held_strobe = "$&held_strobe"
+  set held_settled = "$&held_settled"
+  set held_found = 1
+  let strobe_diff_mv = 1e3*held_strobe
+  echo "strobe_diff_mv = $&strobe_diff_mv"
+else
+  echo "held run ended early"
+end
+
+alterparam vbgstep=1m
+reset
 tran 10n 80u
 linearize v(out) v(ref) v(q) i(vdvdd)
-
-* samples every 10 ns: before the step, at the strobe, settled, and across the hold
 let diff = v(out) - v(ref)
-let before = diff[1095]
-let strobe = diff[1450]
-let settled = diff[2600]
-let early = diff[3000]
-let late = diff[7000]
-let gain = (before - settled)/1m
-let gain_strobe = (before - strobe)/1m
-let slope = abs(late - early)/40u
-let held = abs(late + early)/2
-echo "gain = $&gain"
-echo "gain_strobe = $&gain_strobe"
-let offset_uv = 1e6*abs(before)/gain
-echo "release_offset_uv = $&offset_uv"
-if slope > 0
-  let tau = 1e6*held/slope
-  echo "hold_tau_us = $&tau"
-end
-* vbg rose, so out is below ref and q must be low
-let decision = v(q)
-let q_v = decision[7600]
-echo "q_v = $&q_v"
+if length(diff) > 7600
+  if $held_found = 1
+    let held_strobe = $held_strobe
+    let held_settled = $held_settled
 
-let supply = -i(vdvdd)
-let dvdd_ua = 1e6*mean(supply[800,1000])
-echo "dvdd_ua = $&dvdd_ua"
+    * gains against the held run, so the drift after the release cancels
+    let gain = (held_settled - diff[2550])/1m
+    let gain_strobe = (held_strobe - diff[1350])/1m
+    echo "gain = $&gain"
+    echo "gain_strobe = $&gain_strobe"
+
+    * a positive offset is a vbg(B) - vbg(A) that the decision reads as zero
+    let signed_uv = 1e6*held_strobe/gain_strobe
+    let offset_uv = abs(signed_uv)
+    echo "decision_offset_uv = $&offset_uv"
+    echo "decision_offset_signed_uv = $&signed_uv"
+
+    let before = diff[1045]
+    let offset_release_uv = 1e6*abs(before)/gain
+    echo "release_offset_uv = $&offset_release_uv"
+  end
+
+  * vbg rose, so out is below ref and q must be low
+  let decision = v(q)
+  let q_v = decision[7600]
+  echo "q_v = $&q_v"
+
+  let early = diff[3000]
+  let late = diff[7000]
+  let slope = abs(late - early)/40u
+  let held = abs(late + early)/2
+  if slope > 0
+    let tau = 1e6*held/slope
+    echo "hold_tau_us = $&tau"
+  end
+
+  let supply = -i(vdvdd)
+  let dvdd_ua = 1e6*mean(supply[800,1000])
+  echo "dvdd_ua = $&dvdd_ua"
+else
+  echo "step run ended early"
+end
 .endc
 
 .end

@@ -6,6 +6,10 @@
 * same density as the load, so its gate is the auto-zero level of out
 xmb1 ipre ipre vss vss sg13_lv_nmos w=1u l=5u ng=2 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
+* 1 pF on ipre, the far side of xsbias, as xcload is on out, the far side of xsaz
+* without it ninv took about 0.17 mV more release charge than inv, a 0.2 mV decision offset
+xcipre ipre vss cap_cmim w=25.8u l=25.8u
+
 * tail bias folded onto dvdd, gm/ID 8 at 1 uA
 xmb2 pb ipre vss vss sg13_lv_nmos w=0.5u l=5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
@@ -29,10 +33,13 @@ xsaz out az inv vss sg13_hv_nmos w=0.6u l=0.45u as=0.18p ad=0.18p ps=1.8u pd=1.8
 xsbias ipre az ninv vss sg13_hv_nmos w=0.6u l=0.45u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xsref out az ref vss sg13_hv_nmos w=0.6u l=0.45u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
-* half-size dummies
+* half-size dummies, one per switch side that floats after the release
 xdaz inv azb inv vss sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xdbias ninv azb ninv vss sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xdref ref azb ref vss sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
+* out carries one side of both xsaz and xsref, so its dummy is full size
+xdout out azb out vss sg13_hv_nmos w=0.6u l=0.45u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
 * input and matched hold capacitor, 2 pF each
 xcin inv vbg cap_cmim w=36.5u l=36.5u

@@ -10,11 +10,19 @@ A tail of one 24 um finger carried 1.6 uA where its 3:1 copy of a 1 uA diode sho
 
 ## Input capacitance of the pair
 
-A first pair of 16/5 um put about 0.8 pF on `inv`, so only 72% of a step on `vbg` reached the gate and the step gain was 47 against a loop gain of 65. The pair is now 10.8/2 um and the step gain is 86% of the loop gain.
+A first pair of 16/5 um put about 0.8 pF on `inv`, so only 72% of a step on `vbg` reached the gate and the step gain was 47 against a loop gain of 65. The pair is now 10.8/2 um. The step gain is 80% of the loop gain at tt (57.7 against 72.4, preamp_az bench, schematic), read against a run without the step since the release charge was removed.
 
 ## Headroom at the slow corner
 
 At ss, -40 C and DVDD 1.08 V the tail has about 0.10 V across it and carries 2.8 uA instead of 3 uA. The input common mode is the ipre diode voltage (0.51 V there), and the pair needs about 0.47 V of source-gate voltage. A lower DVDD than 1.08 V starves the tail first.
+
+## Release charge
+
+The calibration ended with vbg(B) about 0.2 mV below vbg(A) in nearly every powerup run. At the release, `out` took the channel charge of one side of both `xsaz` and `xsref` with no dummy, a step of 3.4 mV against 0.1 mV on `ref`. A larger share came from `ninv`, which took about 0.17 mV more than `inv` despite equal dummies. `xsbias` has only the small `ipre` node on its far side, so most of its charge went to `ninv`, while `xsaz` has `out` with 1 pF on its far side. The preamplifier amplified that difference to about -9 mV between `out` and `ref` at the strobe, a decision offset of -219, -199 and -250 uV at tt, slow and fast. The bench had reported 67 uV because it released the auto-zero with ideal sources and read the offset 0.95 us after the release.
+
+`out` now has a full-size dummy, since it carries one side of two switches, and `ipre` carries 1 pF like `out`, so both input switches split their charge alike. The decision offset is 17.6, 18.8 and 20.8 uV at tt, slow and fast (preamp_az bench, schematic). A wider dummy on `ninv` (0.36 um) in place of the capacitor left 0, 24 and -28 uV between `inv` and `ninv` at the strobe at tt, slow and fast, against -12, -13 and -14 uV with the capacitor, so the capacitor tracks the corners better.
+
+The bench drives `az` through a level_up, reads `out` minus `ref` at the strobe instant of the sequence (3.5 us after the release, the swap 0.5 us after it) and divides by the gain at that instant, taken from a second run with 1 mV on `vbg` at the swap. Its gains are read against the run without the step, so the drift after the release no longer enters them.
 
 ## Kickback into out and ref
 
