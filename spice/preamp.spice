@@ -6,8 +6,8 @@
 * same density as the load, so its gate is the auto-zero level of out
 xmb1 ipre ipre vss vss sg13_lv_nmos w=1u l=5u ng=2 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* 1 pF on ipre, the far side of xsbias, as xcload is on out, the far side of xsaz
-* without it ninv took about 0.17 mV more release charge than inv, a 0.2 mV decision offset
+* 1 pF as xcload on out, so xsbias and xsaz split their release charge alike
+* with ipre bare, ninv takes more of the charge of xsbias and the decision offset is 0.2 mV
 xcipre ipre vss cap_cmim w=25.8u l=25.8u
 
 * tail bias folded onto dvdd, gm/ID 8 at 1 uA

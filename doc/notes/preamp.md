@@ -18,11 +18,15 @@ At ss, -40 C and DVDD 1.08 V the tail has about 0.10 V across it and carries 2.8
 
 ## Release charge
 
-The calibration ended with vbg(B) about 0.2 mV below vbg(A) in nearly every powerup run. At the release, `out` took the channel charge of one side of both `xsaz` and `xsref` with no dummy, a step of 3.4 mV against 0.1 mV on `ref`. A larger share came from `ninv`, which took about 0.17 mV more than `inv` despite equal dummies. `xsbias` has only the small `ipre` node on its far side, so most of its charge went to `ninv`, while `xsaz` has `out` with 1 pF on its far side. The preamplifier amplified that difference to about -9 mV between `out` and `ref` at the strobe, a decision offset of -219, -199 and -250 uV at tt, slow and fast. The bench had reported 67 uV because it released the auto-zero with ideal sources and read the offset 0.95 us after the release.
+The calibration ended with vbg(B) about 0.2 mV below vbg(A) in nearly every powerup run. At the release, `out` took the channel charge of one side of both `xsaz` and `xsref` with no dummy, a step of 3.4 mV against 0.1 mV on `ref`. A larger share came from `ninv`, which took about 0.17 mV more than `inv` despite equal dummies. `xsbias` has only the small `ipre` node on its far side, so most of its charge went to `ninv`, while `xsaz` has `out` with 1 pF on its far side. The preamplifier amplified that difference to about -9 mV between `out` and `ref` at the strobe, a decision offset of -218.6, -199.0 and -250.0 uV at tt, slow and fast (preamp_az bench as it reads now, schematic). The bench had reported 67 uV at tt because it released the auto-zero with ideal sources and read the offset 0.95 us after the release.
 
 `out` now has a full-size dummy, since it carries one side of two switches, and `ipre` carries 1 pF like `out`, so both input switches split their charge alike. The decision offset is 17.6, 18.8 and 20.8 uV at tt, slow and fast (preamp_az bench, schematic). A wider dummy on `ninv` (0.36 um) in place of the capacitor left 0, 24 and -28 uV between `inv` and `ninv` at the strobe at tt, slow and fast, against -12, -13 and -14 uV with the capacitor, so the capacitor tracks the corners better.
 
 The bench drives `az` through a level_up, reads `out` minus `ref` at the strobe instant of the sequence (3.5 us after the release, the swap 0.5 us after it) and divides by the gain at that instant, taken from a second run with 1 mV on `vbg` at the swap. Its gains are read against the run without the step, so the drift after the release no longer enters them.
+
+In the powerup bench at tt (extracted core, other blocks as schematics) the nominal run still ends at code 15 with -0.217 mV. Its first trial sits on a code boundary (0.004 mV at code 16), so it ends half an LSB to one side for any small offset. Over the ten seeds at tt the signed difference after calibration now averages -0.096 mV, where the magnitudes averaged 0.275 mV before with nearly every sign negative. Four of the ten seeds end one code higher than before.
+
+The chain still reads about -0.12 mV in the chip at tt. In a copy of the powerup deck that also saves `out` and `ref`, the difference is +0.23 mV just before the first swap, as in the bench. The swap then puts 1.4 mV on `vbg` for about 0.6 us, which drives `out` minus `ref` to -13 mV, and with the preamplifier's time constant of about 3 us it is still -5 mV at the strobe, while `vbg` has settled to within 4 uV. That part comes from the swap glitch and the sample gap, not from the charge of the switches.
 
 ## Kickback into out and ref
 
