@@ -24,9 +24,15 @@ The calibration ended with vbg(B) about 0.2 mV below vbg(A) in nearly every powe
 
 The bench drives `az` through a level_up, reads `out` minus `ref` at the strobe instant of the sequence (3.5 us after the release, the swap 0.5 us after it) and divides by the gain at that instant, taken from a second run with 1 mV on `vbg` at the swap. Its gains are read against the run without the step, so the drift after the release no longer enters them.
 
-In the powerup bench at tt (extracted core, other blocks as schematics) the nominal run still ends at code 15 with -0.217 mV. Its first trial sits on a code boundary (0.004 mV at code 16), so it ends half an LSB to one side for any small offset. Over the ten seeds at tt the signed difference after calibration now averages -0.096 mV, where the magnitudes averaged 0.275 mV before with nearly every sign negative. Four of the ten seeds end one code higher than before.
+In the powerup bench at tt (extracted core, other blocks as schematics) the nominal run still ends at code 15 with -0.217 mV. Its first trial sits on a code boundary (0.004 mV at code 16), so it ends half an LSB to one side for any small offset. Over the ten seeds of each corner the signed difference after calibration now averages as below (powerup bench, extracted core). The new devices change the order of the mismatch draws, so a seed is not the same part as before and only the averages compare. The figures before are the magnitudes of the CI run of 2026-12-25 in the README.
 
-The chain still reads about -0.12 mV in the chip at tt. In a copy of the powerup deck that also saves `out` and `ref`, the difference is +0.23 mV just before the first swap, as in the bench. The swap then puts 1.4 mV on `vbg` for about 0.6 us, which drives `out` minus `ref` to -13 mV, and with the preamplifier's time constant of about 3 us it is still -5 mV at the strobe, while `vbg` has settled to within 4 uV. That part comes from the swap glitch and the sample gap, not from the charge of the switches.
+| corner | mean of 10 seeds (mV) | largest magnitude (mV) | negative seeds | mean magnitude before (mV) |
+|---|---|---|---|---|
+| tt | -0.096 | 0.406 | 7 | 0.275 |
+| slow | -0.044 | 0.174 | 7 | 0.325 |
+| fast | -0.108 | 0.554 | 8 | 0.223 |
+
+The chain still reads about -0.12 mV in the chip at tt. In a copy of the powerup deck that also saves `out` and `ref`, the difference is +0.23 mV just before the first swap, as in the bench. The swap then puts 1.4 mV on `vbg` for about 0.6 us, which drives `out` minus `ref` to -13 mV, and with the preamplifier's time constant of about 3 us it is still -5 mV at the strobe, while `vbg` has settled to within 4 uV. That part comes from the swap glitch and the sample gap, not from the charge of the switches, and it is about the offset left in the averages.
 
 ## Kickback into out and ref
 
