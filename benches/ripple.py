@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from norcab import calibration, fixture, spice, waves  # noqa: E402
 from norcab.measure import MeasureError  # noqa: E402
-from noise import preamp_pole  # noqa: E402
+from noise import preamp_step  # noqa: E402
 from powerup_post import calibration as check_phase  # noqa: E402
 
 RIPPLE_V = 2e-3
@@ -98,7 +98,7 @@ def main():
     header, netlist, folder = spice.environment()
     dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.2"))
     freq, transfer = supply_transfer(folder, header, netlist)
-    pole = preamp_pole(folder, header, netlist)
+    pole, _ = preamp_step(folder, header, netlist)
     period, release, strobe = decision_timing(folder, header, netlist, dvdd)
     gap = strobe - release
     f, weight, gain = most_sensitive(freq, transfer, pole, period, gap)

@@ -200,3 +200,48 @@ Later findings from simulation of the first cut are added at the end of the tabl
      - minor
      - Not changed in the logic. The datasheet states that the release must meet the flip-flops' recovery and removal times, and the flow times ``rst_n`` as a synchronous input with its input delays.
      - flow bench (``slack_slow_ns`` and ``slack_fast_ns`` include the paths from ``rst_n``).
+   * - 24
+     - The comparison chain read about +0.25 mV of state difference that was not there, so nearly every powerup run ended with vbg(B) below vbg(A). At the auto-zero release ``out`` took charge from two switches with no dummy and ``ref`` from one, and ``ninv`` took more charge than ``inv``. The preamp_az bench had read the offset 0.95 us after the release.
+     - serious
+     - A full-size dummy on ``out`` and 1 pF on ``ipre``, so both input switches split their charge alike (``doc/notes/preamp.md``). The bench drives the auto-zero through a level_up and reads ``out`` minus ``ref`` at the strobe instant of the sequence. About 0.1 mV at the input is left from the mirror swap's glitch on ``vbg``, which the preamplifier still carries at the strobe.
+     - preamp_az bench, row ``decision_offset`` (at most 100 uV) at every corner; powerup seeds, row ``residual_mean`` (mean of ten seeds within 0.12 mV of zero) at every corner.
+   * - 25
+     - The decision-noise figure held only the reference's output noise.
+     - serious
+     - The noise bench adds every term in quadrature: kT/C on the hold, input and ref capacitors, the preamplifier's noise sampled at the release and in the amplifying phase, and the latch's input noise over the gain at the strobe. A third attempt (core current, 4 and 8 pF input and hold capacitors) is recorded and not kept. The row stays unmet and listed as out of reach.
+     - noise bench, row ``decision_noise`` with ``out_of_reach`` in ``signoff/norcab.toml``; ``make noisy_seeds`` (``runs/noisy_seeds.log``); ``doc/notes/decision_noise.md``.
+   * - 26
+     - A 2 mV AVDD sine near 400 kHz can move a decision by an LSB, and the search then ends on a wrong code with ``done`` high and ``error`` low.
+     - serious
+     - A bracket after the search (row 28), one rerun, then ``error``. The ripple bench applies a 2 mV sine at the harmonic of the decision rate with the largest weight (400 kHz at fast), in the phase that moves every decision the most, and a 20 mV step in the third decision. A sine locked to the decision rate moves the bracket's decisions as far as the search's, so a code one LSB off passes, and its state difference is the figure.
+     - ripple bench at fast, row ``undetected`` (at most 1 mV); logic bench cases with flipped decisions.
+   * - 27
+     - Comments on the simulated extraction were wrong, ``rst_n`` was released with AVDD at 0 V, unused state encodings held with ``done`` low, the model's yield showed no state difference only because it has no comparator offset or noise, and DVDD carried no logic current.
+     - minor
+     - Comments say what ``layout/extracted.py`` does. The powerup deck releases ``rst_n`` at AVDD = 3.0 V. Unused encodings go back to the wait for ``rdy`` with reset values (the state register is kept out of yosys's FSM recoding). The README and datasheet say the model's state difference cannot exceed half an LSB. A pulse source on DVDD draws the flow's charge per cycle at each rising clock edge.
+     - logic bench (forced unused states, ``illegal_states_recovered``); powerup deck; ``benches/logic_supply.inc``; flow bench power report.
+   * - 28
+     - A bracket at the final code and the code plus one decides at the search's own threshold, so a good part near a code boundary fails it about half the time.
+     - serious
+     - One LSB of slack: the code minus one must read low and the code plus two high. A side outside 0 to 31 is skipped.
+     - logic bench: balance points on and near every code boundary, every decision flipped in turn 1/8 LSB either side of each boundary; a bracket without slack in a copy of the RTL gave 25,443 failures.
+   * - 29
+     - Two more decisions add 15 us; a rerun and a majority vote cost more.
+     - serious
+     - The wait after ``rdy`` went from 40 to 20 cycles, which ``msb_drift`` allows at every corner (0.0042 mV at slow); no majority vote. One calibration takes 72.5 us from ``rdy`` to ``done`` and 125 us with a rerun, and the datasheet's phase table gives every phase.
+     - powerup bench, rows ``calibration_time`` and ``msb_drift`` at every corner; logic bench (``rdy_to_done_one_search_us``, ``rdy_to_done_rerun_us``).
+   * - 30
+     - Taking each decision in both orders cannot remove the offset and doubles the decision time.
+     - serious
+     - Struck from the plan. The chain was made symmetric instead (row 24).
+     - preamp_az bench, row ``decision_offset``.
+   * - 31
+     - In power-down the routed logic's clock tree and flip-flops draw about 4 uA, and with DVDD off the power-down level shifter reads "on".
+     - serious
+     - Belongs to the modes, which are not built yet.
+     - none yet; power-down is not built.
+   * - 32
+     - A static search for the drift bench's code contradicts the locked row and saves no time.
+     - serious
+     - The drift bench keeps its calibration transient. Starting it from the settled reference failed to converge (nodesets, ``.ic`` with and without ``uic``), so it powers the reference up on a 1 us ramp and ends when ``done`` rises (``doc/notes/powerup_runtime.md``).
+     - drift bench at every corner with its seeds; CI wall and CPU time in the README.

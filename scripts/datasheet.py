@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Tables of the datasheet from a signoff run: every row with its limit, the typical figure, the worst
-corner and the spread over the seeds, and the supply current with the logic's estimate.
+corner and the spread over the seeds, and the supply current with the logic's share.
 
     python3 scripts/datasheet.py SPEC_FOLDER LABEL
 
@@ -113,9 +113,8 @@ def tables(spec, label):
     power = command_figure(spec, "flow", "tt", "logic_power_uw")
     logic = power / LOGIC_SUPPLY
     out += ["", "| supply current at tt | uA | source |", "|---|---|---|",
-            f"| analog blocks, latch and level shifters, both supplies, after calibration | {supply:.1f} | powerup bench, transistors |",
-            f"| calibration logic at 2 MHz, estimate | {logic:.1f} | {power:.2f} uW from OpenROAD's report_power on the routed logic at the typical corner, over {LOGIC_SUPPLY} V |",
-            f"| total, estimate | {supply + logic:.1f} | sum of the two |"]
+            f"| both supplies after calibration, clock running | {supply:.1f} | powerup bench, transistors, the logic drawn as a pulse of the flow's charge per cycle at each rising clock edge |",
+            f"| of which the calibration logic at 2 MHz | {logic:.1f} | {power:.2f} uW from OpenROAD's report_power on the routed logic at the typical corner, over {LOGIC_SUPPLY} V |"]
     return "\n".join(out)
 
 

@@ -15,7 +15,7 @@ The core has two HBT groups, Q1 with eight times the emitter area of Q2, whose b
 | rst_n | input | dvdd | active-low reset of the calibration logic |
 | vbg | output | avdd | reference output, 10 pF load |
 | done | output | dvdd | calibration finished, code held |
-| error | output | dvdd | no `rdy` within 256 cycles, or a final code of 0 or 31 |
+| error | output | dvdd | no `rdy` within 256 cycles, the bracket after the search failed twice, or a final code of 0 or 31 |
 
 `rst_n` must stay low until AVDD has reached 3.0 V. The logic releases its flip-flops asynchronously from `rst_n` and has no reset synchroniser, so the release must meet the recovery and removal times of the kit's flip-flops against the rising edge of `clk`. The flow times it as a synchronous input.
 

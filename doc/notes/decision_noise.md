@@ -43,14 +43,7 @@ The preamplifier's pole is 68.4, 60.8 and 87.6 kHz at tt, slow and fast with 2 p
 
 ## Attempts
 
-| attempt | change | decision noise | cost | kept |
-|---|---|---|---|---|
-| first cut | loop at about 0.55 MHz, 16 uA output limit, pole taken as 130 kHz | reference term 58.1 (tt), 69.6 (fast) uV on the schematic | | |
-| 1 | Miller capacitor 5.8 to 8.7 pF (76 x 76 um), loop unity gain 0.36 to 0.26 MHz at fast | reference term 80.2 to 74.7 uV at fast, pole taken as 130 kHz | 50% more capacitor area, slower settling after each swap | no |
-| 2 | preamplifier load and hold capacitors 1 to 1.6 pF each (32.7 x 32.7 um cmim), pole measured | reference term 31.4 (tt), 23.4 (slow), 45.3 (fast) uV, poles 43.0, 38.3 and 55.0 kHz | the powerup run at slow kept code 14 instead of 15 and ended 0.52 mV apart instead of 0.17: the last trial was 0.34 mV low in state B, 15 mV at the latch after the step gain, and was still read as high | no |
-| 3a | core current 1.5 times (every R1 and R2 unit 64 to 42.7 um long), schematic core, 2 pF | 103.74 (tt), 85.93 (slow), 126.21 (fast) uV against 107.09, 88.17 and 131.78 on the same schematic; reference term 35.5, 26.7 and 49.7 uV | about 10 uA more from AVDD, mirror and cascodes away from their gm/ID, a new core layout | no |
-| 3b | input and hold capacitors 2 to 4 pF each (51.6 x 51.6 um) | 85.37 (tt), 69.87 (slow), 105.90 (fast) uV | loop phase margin 56.0 to 52.9 deg at fast; the powerup run at slow on the deck with the logic's supply current ended 3.67 mV apart | no |
-| 3c | input and hold capacitors 2 to 8 pF each (73 x 73 um) | 70.87 (tt), 57.38 (slow), 89.28 (fast) uV | about 8,000 um^2 more capacitor; loop phase margin 56.0 to 48.0 deg at fast and 55.8 to 47.9 deg at ff_hot_low; the nominal powerup run at fast on the deck with the logic's supply current stopped at 51 us with a time step too small in an HBT of the core | no |
+The three attempts are recorded in doc/records/decision_noise_1.md, doc/records/decision_noise_2.md and doc/records/decision_noise_3.md, which the row's `out_of_reach` names.
 
 The core current costs no decision time, but it lowers only the reference term, and the preamplifier's terms are larger. It also needs the core drawn again, so it was left out.
 

@@ -23,4 +23,4 @@ The settling transient that gives every static bench its nodeset now stops at 30
 
 Fifth round (signoff sim drift at tt, nominal, 2026-12-26, with the bracket in the logic). The drift bench's calibration run was to start from the settled reference with `rst_n` released. An operating point of the whole circuit and its logic from nodesets of the settled fixture (code 16, state A) failed at tt with every largest step (gmin and source stepping, then `Transient op failed`), and so did the same voltages as `.ic` without `uic` (NaN on every node). With `.ic` and `uic` the first time point failed in an HBT of the core, whose inner nodes start at 0 V. The run now powers the reference up on a 1 us ramp with `rst_n` released at 3.0 V, so `rdy` comes about 7 us after the start in place of about 13 us after the end of a 10 us ramp, and it ends when `done` rises (`stop when` in the deck), reading the output over the last microsecond of the check phase. Its calibration transient went from 160 s (to 92 us) to 133 s at tt, with the same code (15) and drift (13.67 ppm/C), and 0.0162 mV of draw agreement. A clock stopped at `done` but a run carried on to a fixed end saved little, since the clock's breakpoints and the bridges still took about 51 time points per cycle after `done` against 78 in an idle cycle before it. A cycle in which an output of the logic changes takes 180 to 330 points, so the decisions themselves set most of the cost.
 
-The logic's current pulse on DVDD (a 1 ns pulse of the flow's charge per cycle at each rising clock edge) cost nothing measurable: 30 us of the calibration deck took 52.1 s of CPU with it and 52.2 s without. A behavioural source that drew the charge from the slope of `clk` (`ddt`) gave 1.6 times the charge and changed the powerup run's state difference at tt from -0.218 to -0.305 mV (2.43 pC per cycle then), so the pulse source was kept.
+The logic's current pulse on DVDD (a 1 ns pulse of the flow's charge per cycle at each rising clock edge) cost nothing measurable: 30 us of the calibration deck took 52.1 s of CPU with it and 52.2 s without. A source that drew the charge from the slope of `clk` saved no time either (doc/notes/logic_supply.md).
