@@ -15,11 +15,13 @@ from norcab.measure import MeasureError, average, box_drift_ppm  # noqa: E402
 
 CALIBRATION_TEMP = 27
 
-# the run ends when done rises, near 80 us at tt; the output is read over the last microsecond
-# of the check phase, in state A with the final code and the half unit
+# the run ends when the check phase swaps to state B, near 75 us at tt, and the output is read over
+# the microsecond before, in state A with the final code and the half unit
 CALIBRATION_STOP_US = 100
 SETTLED_WINDOW = 1e-6
-CALIBRATION_STEPS_NS = (50, 40, 30)
+
+# largest step (ns) and avdd ramp (us) of each try
+CALIBRATION_TRIES = ((50, 1), (50, 2), (40, 1))
 
 SWEEP = """.options method=gear reltol=1e-5
 .control
@@ -38,20 +40,23 @@ def main():
     header, netlist, folder = spice.environment()
     calibrate = at_temperature(header, CALIBRATION_TEMP)
     dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.2"))
-    # ss at 27 C and 3.0 V stopped with a timestep too small at a logic edge for some seeds, while
-    # the powerup deck ran (doc/notes/calibration_stall.md); another largest step lands elsewhere
-    for step_ns in CALIBRATION_STEPS_NS:
+    # ss at 27 C and 3.0 V stopped with a timestep too small in an hbt of the core for some seeds
+    # (doc/notes/calibration_stall.md); another ramp or largest step lands elsewhere
+    checking = f"when v(xdut.half) > {dvdd / 2} when v(xdut.swap) > {dvdd / 2}"
+    for step_ns, rise_us in CALIBRATION_TRIES:
+        deck = calibration.whole_circuit(folder, CALIBRATION_STOP_US, checking, step_ns, rise_us)
+        name = f"calibrate-{step_ns}ns-{rise_us}us"
         try:
-            spice.run(folder, f"calibrate-{step_ns}ns", f"* calibration at {CALIBRATION_TEMP} C\n{calibrate}\n{netlist}\n{calibration.whole_circuit(folder, CALIBRATION_STOP_US, dvdd, step_ns)}", minutes=25)
+            spice.run(folder, name, f"* calibration at {CALIBRATION_TEMP} C\n{calibrate}\n{netlist}\n{deck}", minutes=25)
             break
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or step_ns == CALIBRATION_STEPS_NS[-1]:
+            if "timestep too small" not in str(error).lower() or (step_ns, rise_us) == CALIBRATION_TRIES[-1]:
                 raise
-            print(f"calibration run with a {step_ns} ns largest step stopped with a timestep too small; run again")
+            print(f"calibration run with a {step_ns} ns largest step and a {rise_us} us ramp stopped with a timestep too small; run again")
     data = waves.read_table(folder / "powerup.txt")
     time, half_rail = data["time"], dvdd / 2
-    if np.interp(time[-1], time, data["v(done)"]) < half_rail:
-        raise MeasureError("calibration did not finish")
+    if min(np.interp(time[-1], time, data[f"v(xdut.{net})"]) for net in ("half", "swap")) < half_rail:
+        raise MeasureError("calibration did not reach the check phase")
     code = sum(int(np.interp(time[-1], time, data[f"v(xdut.t{k})"]) > half_rail) << k for k in range(5))
     calibrated = average(time, data["v(vbg)"], time[-1] - SETTLED_WINDOW, time[-1])
     print(f"calibrated_code = {code}")

@@ -52,7 +52,7 @@ def supply_transfer(folder, header, netlist):
 
 def decision_timing(folder, header, netlist, dvdd):
     """Decision period, and release and strobe of the first decision, from a run on a steady supply."""
-    deck = calibration.whole_circuit(folder, TIMING_STOP_US, dvdd)
+    deck = calibration.whole_circuit(folder, TIMING_STOP_US, f"when v(done) > {dvdd / 2}")
     spice.run(folder, "timing", f"* decision timing\n{header}\n{netlist}\n{deck}")
     data = waves.read_table(folder / "powerup.txt")
     time = data["time"]
@@ -79,9 +79,10 @@ def most_sensitive(freq, transfer, pole, period, gap):
     return best
 
 
-def run_case(folder, header, netlist, name, dvdd, supply=calibration.FAST_RAMP, ripple=None):
+def run_case(folder, header, netlist, name, dvdd, supply=None, ripple=None):
     """Code, error and state difference after a calibration on this supply."""
-    deck = calibration.whole_circuit(folder, STOP_US, dvdd, supply=supply, ripple=ripple, clock_cycles=CLOCK_CYCLES)
+    deck = calibration.whole_circuit(folder, STOP_US, f"when v(done) > {dvdd / 2}", supply=supply, ripple=ripple,
+                                      clock_cycles=CLOCK_CYCLES)
     spice.run(folder, name, f"* {name}\n{header}\n{netlist}\n{deck}", minutes=30)
     (folder / "powerup.txt").rename(folder / f"{name}.txt")
     data = waves.read_table(folder / f"{name}.txt")
@@ -114,7 +115,7 @@ def main():
     sine = f"{RIPPLE_V}*sin({omega}*time + {phase}) * (v(xdut.half) < {dvdd / 2})"
     # the step rises midway between release and strobe of the third decision
     step_at = release + 2 * period + gap / 2
-    step = calibration.FAST_RAMP.replace(")", f" {step_at} {{vdd}} {step_at + STEP_RISE} {{vdd + {STEP_V}}})")
+    step = calibration.ramp(1).replace(")", f" {step_at} {{vdd}} {step_at + STEP_RISE} {{vdd + {STEP_V}}})")
 
     cases = [run_case(folder, header, netlist, "sine", dvdd, ripple=sine),
              run_case(folder, header, netlist, "step", dvdd, supply=step)]

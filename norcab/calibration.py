@@ -11,7 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 # an operating point of the whole circuit with its logic, from nodesets or initial conditions of the
 # settled reference, did not converge (doc/notes/powerup_runtime.md), so each run starts the reference
 # on a fast ramp, which leaves the start-up from a 10 us ramp to the powerup bench
-FAST_RAMP = "pwl(0 0 0.2u 0 1.2u {vdd})"
+RAMP_START_US = 0.2
+
+
+def ramp(rise_us):
+    """Avdd from 0 to vdd in rise_us."""
+    return f"pwl(0 0 {RAMP_START_US}u 0 {RAMP_START_US + rise_us}u {{vdd}})"
 
 
 def replace_line(deck, pattern, line):
@@ -22,9 +27,11 @@ def replace_line(deck, pattern, line):
     return deck
 
 
-def whole_circuit(folder, stop_us, dvdd, step_ns=50, supply=FAST_RAMP, ripple=None, clock_cycles=None):
-    """The powerup deck with avdd up in 1 us and rst_n released at 3.0 V, until done rises or stop_us;
-    ripple is an expression of a voltage in series with the supply, for a behavioural source."""
+def whole_circuit(folder, stop_us, stop_when, step_ns=50, rise_us=1, supply=None, ripple=None, clock_cycles=None):
+    """The powerup deck with avdd up in rise_us and rst_n released at 3.0 V, until stop_when (ngspice's
+    conditions) or stop_us; supply replaces the ramp, and ripple is an expression of a voltage in series
+    with the supply, for a behavioural source."""
+    supply = supply or ramp(rise_us)
     deck = (ROOT / "benches/powerup.sp").read_text().split("\n", 1)[1]
     top = (ROOT / "spice/norcab.spice").read_text()
     # ngspice lowers the case of a path in sim_args, so the compiled logic is linked into the run folder
@@ -38,8 +45,8 @@ def whole_circuit(folder, stop_us, dvdd, step_ns=50, supply=FAST_RAMP, ripple=No
     deck = replace_line(deck, r"^\.include logic_supply\.inc$", (ROOT / "benches/logic_supply.inc").read_text())
     source = f"vavdd avdd_s 0 {supply}" if ripple is None else f"vavdd avdd_r 0 {supply}\nbripple avdd_s avdd_r v = {ripple}"
     deck = replace_line(deck, r"^vavdd avdd_s 0 pwl\(.*\)$", source)
-    deck = replace_line(deck, r"^\.param trst = .*$", ".param trst = {0.2u + 1u*min(3.0/vdd, 1)}")
+    deck = replace_line(deck, r"^\.param trst = .*$", f".param trst = {{{RAMP_START_US}u + {rise_us}u*min(3.0/vdd, 1)}}")
     if clock_cycles is not None:
         deck = replace_line(deck, r"^\.param clock_cycles = .*$", f".param clock_cycles = {clock_cycles}")
-    deck = replace_line(deck, r"^tran 50n 115u uic$", f"stop when v(done) > {dvdd / 2}\ntran {step_ns}n {stop_us}u uic")
+    deck = replace_line(deck, r"^tran 50n 115u uic$", f"stop {stop_when}\ntran {step_ns}n {stop_us}u uic")
     return re.sub(r"(?im)^\.end\s*$", "", deck)

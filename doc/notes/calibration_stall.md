@@ -10,3 +10,5 @@ Two workarounds, together:
 - When a calibration run of the drift bench stops with a timestep too small, the bench runs it again with a 40 ns and then a 30 ns largest step instead of 50 ns, and says so in its output; a stop in the last one fails the run. With self-heating off, the nominal case and seed 1 at slow still stopped once and finished with 40 ns (signoff sim drift --corner slow --samples 5, 2026-12-25: 21.84, 38.69, 14.48, 19.42, 16.66 and 16.26 ppm/C).
 
 The powerup deck is read by signoff and has no such retry; its 33 runs finished in the second CI run, with self-heating still on.
+
+With the drift bench's calibration run on a 1 us ramp (2026-12-26), the CI run of 02:19 UTC stopped seed 3 at slow in a unit of Q1 (`x102`) with each largest step: at 49.0 us with 50 ns, at 9.5 us with 40 ns and at 20 ns, and also with 50 ns and `itl4=50` or `gmin=1e-11`. Seed 6 at slow stopped with 50 ns and finished with 40 ns. The same deck with a 2 us ramp ran to the end. The bench now tries a 50 ns largest step on the 1 us ramp, then on a 2 us ramp, then a 40 ns step on the 1 us ramp, and says which try finished.
