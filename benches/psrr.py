@@ -10,25 +10,30 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from norcab import fixture, spice  # noqa: E402
 from norcab.measure import MeasureError  # noqa: E402
 
-ANALYSIS = """.options method=gear
+TRANSFER = """.options method=gear
 .control
 op
 ac dec 20 10 10meg
-let gain = vdb(vbg)
-wrdata psrr.txt gain
+wrdata {name}.txt real(v(vbg)) imag(v(vbg))
 .endc
 """
 
 
-def main():
-    header, netlist, folder = spice.environment()
+def supply_transfer(folder, header, netlist, name="psrr"):
+    """Frequencies and the complex transfer from avdd to vbg at code 16, state A."""
     start = spice.nodeset(spice.settle(folder, header, netlist, fixture.reference(0, 16)))
     circuit = fixture.reference(0, 16, supply="vavdd avdd 0 dc {vdd} ac 1")
-    spice.run(folder, "psrr", f"* psrr\n{header}\n{netlist}\n{circuit}{start}\n{ANALYSIS}")
-    data = np.loadtxt(folder / "psrr.txt", ndmin=2)
-    if data.shape[1] < 2 or not np.all(np.isfinite(data)):
-        raise MeasureError("psrr.txt is not frequency and gain")
-    freq, gain = data[:, 0], data[:, 1]
+    spice.run(folder, name, f"* supply transfer\n{header}\n{netlist}\n{circuit}{start}\n{TRANSFER.format(name=name)}")
+    data = np.loadtxt(folder / f"{name}.txt", ndmin=2)
+    if data.shape[1] < 4 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{name}.txt is not frequency and a complex gain")
+    return data[:, 0], data[:, 1] + 1j * data[:, 3]
+
+
+def main():
+    header, netlist, folder = spice.environment()
+    freq, transfer = supply_transfer(folder, header, netlist)
+    gain = 20 * np.log10(np.abs(transfer))
     at_1k = float(np.interp(3.0, np.log10(freq), gain))
     worst = float(gain.max())
     print(f"psrr_1k_db = {-at_1k:.2f}")

@@ -13,9 +13,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from norcab import calibration, fixture, spice, waves  # noqa: E402
+from norcab import calibration, spice, waves  # noqa: E402
 from norcab.measure import MeasureError  # noqa: E402
 from noise import preamp_step  # noqa: E402
+from psrr import supply_transfer  # noqa: E402
 from powerup_post import calibration as check_phase  # noqa: E402
 
 RIPPLE_V = 2e-3
@@ -29,25 +30,6 @@ TIMING_STOP_US = 40
 # room for one rerun, done near 130 us; the run ends at done
 STOP_US = 135
 CLOCK_CYCLES = 264
-
-TRANSFER = """.options method=gear
-.control
-op
-ac dec 40 10k 10meg
-wrdata ripple_ac.txt real(v(vbg)) imag(v(vbg))
-.endc
-"""
-
-
-def supply_transfer(folder, header, netlist):
-    """Frequencies and the complex transfer from avdd to vbg at code 16, state A."""
-    start = spice.nodeset(spice.settle(folder, header, netlist, fixture.reference(0, 16)))
-    circuit = fixture.reference(0, 16, supply="vavdd avdd 0 dc {vdd} ac 1")
-    spice.run(folder, "ripple_ac", f"* supply transfer\n{header}\n{netlist}\n{circuit}{start}\n{TRANSFER}")
-    data = np.loadtxt(folder / "ripple_ac.txt", ndmin=2)
-    if data.shape[1] < 4 or not np.all(np.isfinite(data)):
-        raise MeasureError("ripple_ac.txt is not frequency and a complex gain")
-    return data[:, 0], data[:, 1] + 1j * data[:, 3]
 
 
 def decision_timing(folder, header, netlist, dvdd):
@@ -98,7 +80,7 @@ def run_case(folder, header, netlist, name, dvdd, supply=None, ripple=None):
 def main():
     header, netlist, folder = spice.environment()
     dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.2"))
-    freq, transfer = supply_transfer(folder, header, netlist)
+    freq, transfer = supply_transfer(folder, header, netlist, "ripple_ac")
     pole, _ = preamp_step(folder, header, netlist)
     period, release, strobe = decision_timing(folder, header, netlist, dvdd)
     gap = strobe - release
