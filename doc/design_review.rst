@@ -24,7 +24,7 @@ Later findings from simulation of the first cut are added at the end of the tabl
      - kT/C on Cin, loop noise in each decision and charge injection were missing from the difference budget.
      - serious
      - Cin 2 pF, hv switches with half-size dummies, matched hold capacitor on the non-inverting input.
-     - noise bench prints ``decision_noise_uv``, an estimate from .noise of the vbg part only, weighted by the preamplifier's pole measured from its step response at the corner; 44.6 uV at tt, 33.4 at slow and 63.0 at fast against the project's row of 50 uV, missed at fast and listed after two attempts (``doc/notes/decision_noise.md``); preamp_az prints ``release_offset_uv``.
+     - noise bench prints ``decision_noise_uv`` with every term of the budget in quadrature (finding 25), missed at every corner and out of reach after three attempts; preamp_az prints ``release_offset_uv`` and ``decision_offset_uv``.
    * - 3
      - The final code was seen in state B only when the LSB was kept.
      - serious
@@ -204,17 +204,17 @@ Later findings from simulation of the first cut are added at the end of the tabl
      - The comparison chain read about +0.25 mV of state difference that was not there, so nearly every powerup run ended with vbg(B) below vbg(A). At the auto-zero release ``out`` took charge from two switches with no dummy and ``ref`` from one, and ``ninv`` took more charge than ``inv``. The preamp_az bench had read the offset 0.95 us after the release.
      - serious
      - A full-size dummy on ``out`` and 1 pF on ``ipre``, so both input switches split their charge alike (``doc/notes/preamp.md``). The bench drives the auto-zero through a level_up and reads ``out`` minus ``ref`` at the strobe instant of the sequence. About 0.1 mV at the input is left from the mirror swap's glitch on ``vbg``, which the preamplifier still carries at the strobe.
-     - preamp_az bench, row ``decision_offset`` (at most 100 uV) at every corner; powerup seeds, row ``residual_mean`` (mean of ten seeds within 0.12 mV of zero) at every corner.
+     - preamp_az bench, row ``decision_offset`` (at most 100 uV): 17.6, 18.8 and 20.8 uV at tt, slow and fast; powerup seeds, row ``residual_mean`` (mean of ten seeds within 0.12 mV of zero): -0.055, -0.044 and -0.110 mV (CI run of 2026-12-26, 03:36 UTC).
    * - 25
      - The decision-noise figure held only the reference's output noise.
      - serious
      - The noise bench adds every term in quadrature: kT/C on the hold, input and ref capacitors, the preamplifier's noise sampled at the release and in the amplifying phase, and the latch's input noise over the gain at the strobe. A third attempt (core current, 4 and 8 pF input and hold capacitors) is recorded and not kept. The row stays unmet and listed as out of reach.
-     - noise bench, row ``decision_noise`` with ``out_of_reach`` in ``signoff/norcab.toml``; ``make noisy_seeds`` (``runs/noisy_seeds.log``); ``doc/notes/decision_noise.md``.
+     - noise bench, row ``decision_noise`` with ``out_of_reach`` in ``signoff/norcab.toml``: 105.5, 86.8 and 129.7 uV at tt, slow and fast against 50 (CI run); ``make noisy_seeds`` (``runs/noisy_seeds.log``: ten of eleven runs at fast ended 0.032 to 0.968 mV apart, seed 8 started a rerun that the deck's clock did not let finish); ``doc/notes/decision_noise.md``.
    * - 26
      - A 2 mV AVDD sine near 400 kHz can move a decision by an LSB, and the search then ends on a wrong code with ``done`` high and ``error`` low.
      - serious
      - A bracket after the search (row 28), one rerun, then ``error``. The ripple bench applies a 2 mV sine at the harmonic of the decision rate with the largest weight (400 kHz at fast), in the phase that moves every decision the most, and a 20 mV step in the third decision. A sine locked to the decision rate moves the bracket's decisions as far as the search's, so a code one LSB off passes, and its state difference is the figure.
-     - ripple bench at fast, row ``undetected`` (at most 1 mV); logic bench cases with flipped decisions.
+     - ripple bench at fast, row ``undetected`` (at most 1 mV): 0.276 mV, both cases on code 15 with ``error`` low (CI run); logic bench cases with flipped decisions.
    * - 27
      - Comments on the simulated extraction were wrong, ``rst_n`` was released with AVDD at 0 V, unused state encodings held with ``done`` low, the model's yield showed no state difference only because it has no comparator offset or noise, and DVDD carried no logic current.
      - minor
@@ -229,7 +229,7 @@ Later findings from simulation of the first cut are added at the end of the tabl
      - Two more decisions add 15 us; a rerun and a majority vote cost more.
      - serious
      - The wait after ``rdy`` went from 40 to 20 cycles, which ``msb_drift`` allows at every corner (0.0042 mV at slow); no majority vote. One calibration takes 72.5 us from ``rdy`` to ``done`` and 125 us with a rerun, and the datasheet's phase table gives every phase.
-     - powerup bench, rows ``calibration_time`` and ``msb_drift`` at every corner; logic bench (``rdy_to_done_one_search_us``, ``rdy_to_done_rerun_us``).
+     - powerup bench, rows ``calibration_time`` (77.8, 79.5 and 75.9 us) and ``msb_drift`` (0.0037, 0.0040 and 0.0031 mV) at tt, slow and fast (CI run); logic bench (``rdy_to_done_one_search_us`` 72.65, ``rdy_to_done_rerun_us`` 125.15).
    * - 30
      - Taking each decision in both orders cannot remove the offset and doubles the decision time.
      - serious
@@ -244,4 +244,4 @@ Later findings from simulation of the first cut are added at the end of the tabl
      - A static search for the drift bench's code contradicts the locked row and saves no time.
      - serious
      - The drift bench keeps its calibration transient. Starting it from the settled reference failed to converge (nodesets, ``.ic`` with and without ``uic``), so it powers the reference up on a 1 us ramp and ends when ``done`` rises (``doc/notes/powerup_runtime.md``).
-     - drift bench at every corner with its seeds; CI wall and CPU time in the README.
+     - drift bench at every corner with its seeds; CI wall and CPU time in the README (35 min 20 s and 227.4 min of CPU, against 28 and 185, listed in ``signoff/pending``).

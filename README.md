@@ -19,39 +19,40 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is the reference manual: pi
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 from a clean clone (`.ci/run`, started 19:33 UTC), unless a line names another run. The powerup, drift, loop, supply rejection and start-up figures are the same to the last digit as those of the runs of 16:45 and 17:19 UTC, whose circuits were the same. In every transistor bench the core is the drawn layout, extracted by signoff with capacitance only (`build/extracted/core_sim.spice`), and the other blocks are schematics with junction areas and estimated wire loads. The corners are the locked ones: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, worst-case resistors, capacitors and HBTs) and fast (ff, 3.6 V, 105 C, best case), with DVDD at 1.2, 1.08 and 1.32 V.
+The figures below come from the CI run of 2026-12-26 from a clean clone (`.ci/run`, started 03:36 UTC), unless a line names another run. In every transistor bench the core is the drawn layout, extracted by signoff with capacitance only (`build/extracted/core_sim.spice`), and the other blocks are schematics with junction areas and estimated wire loads. The corners are the locked ones: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, worst-case resistors, capacitors and HBTs) and fast (ff, 3.6 V, 105 C, best case), with DVDD at 1.2, 1.08 and 1.32 V.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| state_difference after calibration (powerup) | at most 1 mV | 0.2178 | 0.1726 | 0.2621 |
+| state_difference after calibration (powerup) | at most 1 mV | 0.2192 | 0.1728 | 0.2692 |
 | output, typical | 1.0 to 1.15 V | 1.066 |  |  |
 | output, every corner | 0.95 to 1.2 V | 1.066 | 1.068 | 1.061 |
-| calibration done and output within 0.1% after the ramp (us) | at most 100 us | 72.71 | 74.49 | 70.76 |
-| supply current, both supplies, after calibration (uA) | at most 80 uA at tt | 38.13 |  |  |
+| calibration done and output within 0.1% after the ramp (us) | at most 100 us | 77.77 | 79.54 | 75.87 |
+| supply current, both supplies, after calibration, logic drawn (uA) | at most 80 uA at tt | 47.03 |  |  |
 | drift, box method, -40 to 105 C (ppm/C) | at most 80 ppm/C | 13.67 | 21.84 | 21.37 |
 | drift at tt (stretch) | at most 30 ppm/C | 13.67 |  |  |
 | output noise at 10 kHz (nV/rtHz), .noise | at most 200 | 112 | 92.79 | 132 |
 | supply rejection at 1 kHz (dB) | at least 50 dB | 55.97 | 56.04 | 56.23 |
 | loop phase margin (deg) | at least 45 deg | 62.64 | 69.85 | 55.96 |
-| preamplifier phase margin in auto-zero (deg) | at least 45 deg | 87.44 | 87.65 | 87.33 |
+| preamplifier phase margin in auto-zero (deg) | at least 45 deg | 87.76 | 87.91 | 87.70 |
 | start-up time (us) | at most 20 us | 7.915 | 12.6 | 4.745 |
 | current left in the start-up injectors (nA) | at most 10 nA | 6.0e-07 | 8.5e-11 | 4.3e-04 |
 | Verilog-A model against transistors, -40 to 105 C at the calibrated code (mV) | at most 1 mV | 0.0228 | 0.0094 | 0.0745 |
 | failed checks of the logic bench | 0 | 0 | | |
 | outputs unknown after reset | 0 | 0 | | |
 | violations after detailed routing of the logic | 0 | 0 | | |
-| worst slack of the logic at the slow Liberty corner, 5% derate (ns) | at least 0 | 0.3218 | | |
-| worst slack of the logic at the fast Liberty corner, 5% derate (ns) | at least 0 | 0.1063 | | |
+| worst slack of the logic at the slow Liberty corner, 5% derate (ns) | at least 0 | 0.3097 | | |
+| worst slack of the logic at the fast Liberty corner, 5% derate (ns) | at least 0 | 0.1047 | | |
 
 The logic and flow rows run once, in Icarus and in the stock OpenROAD flow with its own slow and fast Liberty corners.
 
-The supply current leaves out the logic, which runs in d_cosim. The flow's power report gives 5.84 uW for the routed logic at 2 MHz at the typical corner, 4.9 uA from 1.2 V, so the supply current after calibration is about 43.0 uA at tt, an estimate (doc/datasheet.md).
+The powerup bench draws the logic's current from DVDD as a pulse at each rising clock edge, 4.39 pC a cycle from the flow's power report (10.53 uW at 2 MHz at the typical corner), so the supply current includes the logic with the clock running.
 
 | mismatch row, 10 seeds at each corner | limit | tt | slow | fast |
 |---|---|---|---|---|
-| state difference (mV) | at most 1 mV | 0.0884 to 0.488 (10) | 0.0784 to 0.467 (10) | 0.0228 to 0.59 (10) |
-| drift (ppm/C) | at most 80 ppm/C | 13.6 to 28.5 (10) | 13.6 to 38.7 (10) | 15.3 to 38 (10) |
-| draw agreement (mV, own row) | at most 0.2 mV | 0.0067 to 0.011 (10) | 0.0012 to 0.0145 (10) | 0.0115 to 0.0126 (10) |
+| state difference (mV) | at most 1 mV | 0.0115 to 0.2093 (10) | 0.0344 to 0.1735 (10) | 0.0519 to 0.5528 (10) |
+| mean of the signed state difference (mV, own row) | -0.12 to 0.12 mV | -0.0554 | -0.0445 | -0.1101 |
+| drift (ppm/C) | at most 80 ppm/C | 13.62 to 28.95 (10) | 13.33 to 38.69 (10) | 15.34 to 38.5 (10) |
+| draw agreement (mV, own row) | at most 0.2 mV | 0.0129 to 0.0149 (10) | 0.0192 to 0.0258 (10) | 0.011 to 0.0152 (10) |
 
 `noise_core` (the noise row with the core alone drawn, `signoff/core.toml`): 112.2, 92.8 and 131.6 nV/rtHz at tt, slow and fast, at most 200, met on the extracted core. `signoff run signoff/core.toml` ends with SIGNOFF PASS.
 
@@ -61,64 +62,68 @@ Rows of the project's own, from the design review:
 |---|---|---|---|---|
 | highest output during start-up (V) | at most 1.35 V | 1.319 | 1.301 | 1.266 |
 | highest collector, startup bench (V) | at most 1.45 V | 1.411 | 1.356 | 1.383 |
-| highest collector, powerup run (V) | at most 1.45 V | 1.416 | 1.356 | 1.388 |
-| output movement before the first trial (mV) | at most 0.05 mV | 0.0038 | 0.0043 | 0.0032 |
-| hold time constant of the auto-zero difference (us) | at least 100 us | 4984 | 69250 | 772 |
-| noise in one decision, estimate from .noise at the preamplifier's measured pole (uV) | at most 50 uV | 44.61 | 33.42 | 63.04 |
+| highest collector, powerup run (V) | at most 1.45 V | 1.416 | 1.351 | 1.388 |
+| output movement before the first trial (mV) | at most 0.05 mV | 0.0037 | 0.0040 | 0.0031 |
+| hold time constant of the auto-zero difference (us) | at least 100 us | 4892 | 65711 | 730 |
+| decision offset at the strobe, input-referred (uV) | at most 100 uV | 17.6 | 18.8 | 20.8 |
+| noise in one decision, every term in quadrature, estimate (uV) | at most 50 uV | 105.5 | 86.8 | 129.7 |
+| largest state difference with `error` low under AVDD ripple and step (mV) | at most 1 mV, at fast | | | 0.2755 |
 | saturation margin (mV) | at least 50 mV | 140 | 116 | 136 |
 | swap switch drop (mV) | at most 30 mV | 13.9 | 17.4 | 13.4 |
 
-`decision_noise` is missed at the fast corner and listed in `signoff/pending` with two recorded attempts (doc/notes/decision_noise.md). Its estimate now weights the output noise with the preamplifier's pole measured from its step response at each corner (68.4, 60.8 and 87.6 kHz) in place of the 130 kHz that it assumed before.
+`decision_noise` is missed at every corner and stands as out of reach after three recorded attempts (doc/records/decision_noise_1.md to decision_noise_3.md), listed in `signoff/pending`. Its estimate is the sum in quadrature of the reference's output noise, kT/C on the hold, input and ref capacitors, the preamplifier's sampled noise and the latch's noise, and the preamplifier's sampled noise and kT/C are the largest terms (doc/notes/decision_noise.md).
 
-The 1 ms supply ramp with DVDD first is too long for CI; `make long` ran it at tt on the schematic of the first cut (`runs/long.log`): with `rst_n` released at AVDD = 3.0 V the code is 15 and the states differ by 0.193 mV. It has not been run on the present core.
+The 1 ms supply ramp with DVDD first is too long for CI. `make long` ran it at tt on the schematic (`runs/long.log`, 2026-12-26, present sources): with `rst_n` released at AVDD = 3.0 V the code is 15 and the states differ by 0.221 mV, and with `rst_n` released at 1 us the search ends at code 0 with `error` high.
+
+`make noisy_seeds` ran the powerup bench at fast with seeded noise sources of the decision-noise terms on `inv` and `ninv` (`runs/noisy_seeds.log`, 2026-12-26). Ten of the eleven runs ended with `error` low and states 0.032 to 0.968 mV apart, within the 1 mV row, against 0.052 to 0.553 mV without the noise sources (CI run). Seed 3 ended one code off (0.968 mV against 0.126 mV). Seed 8 failed its bracket and started the rerun, which the deck's clock, stopped after 95 us, could not finish, so the bench recorded no figures for it. The noise also reaches the averages that the post reads, so the state difference before the search reads 0.05 mV in place of 0.006 mV for the nominal run.
 
 ### Mismatch seeds
 
-Every seed of the mismatch runs (`scripts/seeds.py` on the CI run): the state difference at the first trial, code 16 with the half unit off, and after calibration, the final code, the drift over -40 to 105 C with that code held, and the output at 27 C.
+Every seed of the mismatch runs (`scripts/seeds.py` on the CI run): the state difference at the first trial, code 16 with the half unit off, and after calibration, the final code, the drift over -40 to 105 C with that code held, and the output at 27 C. With the symmetric comparison chain the largest difference after calibration is 0.209 mV at tt, 0.174 mV at slow and 0.553 mV at fast (seed 1, one code below its balance), against 0.488, 0.467 and 0.590 mV in the CI run of 2026-12-25 before it, and the signed difference averages -0.055, -0.044 and -0.110 mV. The preamplifier's new devices leave the mismatch draws of the core as they were, since the first trial's differences agree with that run's to a few microvolts.
 
 | corner | seed | difference before (mV) | difference after (mV) | code | drift (ppm/C) | vbg at 27 C (V) |
 |---|---|---|---|---|---|---|
-| tt | nominal | 0.004 | 0.218 | 15 | 13.7 | 1.0665 |
-| tt | 1 | 0.658 | 0.406 | 13 | 26.6 | 1.0732 |
-| tt | 2 | 0.516 | 0.149 | 14 | 25.7 | 1.0602 |
-| tt | 3 | 2.071 | 0.329 | 10 | 15.5 | 1.0651 |
-| tt | 4 | 0.284 | 0.417 | 14 | 28.5 | 1.0594 |
+| tt | nominal | 0.004 | 0.219 | 15 | 13.7 | 1.0665 |
+| tt | 1 | 0.657 | 0.011 | 14 | 26.2 | 1.0730 |
+| tt | 2 | 0.515 | 0.150 | 14 | 25.7 | 1.0602 |
+| tt | 3 | 2.070 | 0.105 | 11 | 15.9 | 1.0648 |
+| tt | 4 | 0.283 | 0.027 | 15 | 28.9 | 1.0592 |
 | tt | 5 | 0.792 | 0.143 | 17 | 18.8 | 1.0637 |
-| tt | 6 | 0.165 | 0.488 | 14 | 22.3 | 1.0622 |
-| tt | 7 | 2.067 | 0.355 | 10 | 25.5 | 1.0725 |
+| tt | 6 | 0.165 | 0.051 | 15 | 22.7 | 1.0619 |
+| tt | 7 | 2.068 | 0.110 | 11 | 25.1 | 1.0723 |
 | tt | 8 | 2.177 | 0.088 | 20 | 18.5 | 1.0700 |
-| tt | 9 | 1.402 | 0.167 | 12 | 13.6 | 1.0664 |
-| tt | 10 | 0.455 | 0.210 | 16 | 19.3 | 1.0700 |
+| tt | 9 | 1.401 | 0.166 | 12 | 13.6 | 1.0664 |
+| tt | 10 | 0.456 | 0.209 | 16 | 19.3 | 1.0700 |
 | slow | nominal | 0.003 | 0.173 | 15 | 21.8 | 1.0710 |
-| slow | 1 | 0.546 | 0.284 | 13 | 38.7 | 1.0777 |
-| slow | 2 | 0.474 | 0.417 | 13 | 14.5 | 1.0648 |
-| slow | 3 | 1.803 | 0.416 | 9 | 19.4 | 1.0696 |
-| slow | 4 | 0.149 | 0.406 | 14 | 16.7 | 1.0640 |
-| slow | 5 | 0.681 | 0.174 | 17 | 16.3 | 1.0683 |
-| slow | 6 | 0.124 | 0.392 | 14 | 13.6 | 1.0667 |
-| slow | 7 | 1.792 | 0.467 | 9 | 37.3 | 1.0770 |
-| slow | 8 | 2.101 | 0.078 | 21 | 28.5 | 1.0746 |
-| slow | 9 | 1.267 | 0.321 | 11 | 22.2 | 1.0709 |
-| slow | 10 | 0.494 | 0.299 | 16 | 29.6 | 1.0746 |
-| fast | nominal | 0.006 | 0.262 | 15 | 21.4 | 1.0642 |
-| fast | 1 | 0.778 | 0.023 | 14 | 21.3 | 1.0710 |
-| fast | 2 | 0.543 | 0.279 | 15 | 34.9 | 1.0580 |
-| fast | 3 | 2.322 | 0.126 | 11 | 23.5 | 1.0629 |
-| fast | 4 | 0.461 | 0.402 | 14 | 38.0 | 1.0572 |
-| fast | 5 | 0.898 | 0.077 | 17 | 27.3 | 1.0615 |
-| fast | 6 | 0.213 | 0.590 | 14 | 31.6 | 1.0599 |
-| fast | 7 | 2.330 | 0.114 | 11 | 20.4 | 1.0703 |
-| fast | 8 | 2.142 | 0.122 | 19 | 16.1 | 1.0679 |
-| fast | 9 | 1.504 | 0.441 | 12 | 21.2 | 1.0642 |
-| fast | 10 | 0.366 | 0.056 | 16 | 15.3 | 1.0678 |
+| slow | 1 | 0.546 | 0.038 | 14 | 38.7 | 1.0777 |
+| slow | 2 | 0.473 | 0.041 | 14 | 14.5 | 1.0648 |
+| slow | 3 | 1.803 | 0.084 | 10 | 19.4 | 1.0696 |
+| slow | 4 | 0.148 | 0.058 | 15 | 17.0 | 1.0637 |
+| slow | 5 | 0.681 | 0.173 | 17 | 16.3 | 1.0683 |
+| slow | 6 | 0.124 | 0.046 | 15 | 13.3 | 1.0665 |
+| slow | 7 | 1.793 | 0.107 | 10 | 37.3 | 1.0770 |
+| slow | 8 | 2.102 | 0.078 | 21 | 28.5 | 1.0746 |
+| slow | 9 | 1.267 | 0.034 | 12 | 22.2 | 1.0709 |
+| slow | 10 | 0.494 | 0.070 | 17 | 29.6 | 1.0746 |
+| fast | nominal | 0.006 | 0.269 | 15 | 21.4 | 1.0642 |
+| fast | 1 | 0.777 | 0.553 | 13 | 20.9 | 1.0708 |
+| fast | 2 | 0.542 | 0.296 | 14 | 34.9 | 1.0580 |
+| fast | 3 | 2.321 | 0.126 | 11 | 23.9 | 1.0627 |
+| fast | 4 | 0.460 | 0.150 | 15 | 38.5 | 1.0570 |
+| fast | 5 | 0.899 | 0.075 | 17 | 27.3 | 1.0615 |
+| fast | 6 | 0.213 | 0.052 | 15 | 32.0 | 1.0597 |
+| fast | 7 | 2.331 | 0.115 | 11 | 20.0 | 1.0701 |
+| fast | 8 | 2.143 | 0.122 | 19 | 16.4 | 1.0677 |
+| fast | 9 | 1.502 | 0.142 | 13 | 21.6 | 1.0639 |
+| fast | 10 | 0.367 | 0.053 | 16 | 15.3 | 1.0678 |
 
 | corner | vbg at 27 C, mean of 10 seeds (V) | sigma (mV) | largest drift of 10 seeds (ppm/C) |
 |---|---|---|---|
-| tt | 1.0663 | 4.98 | 28.5 |
-| slow | 1.0708 | 4.98 | 38.7 |
-| fast | 1.0641 | 5.00 | 38.0 |
+| tt | 1.0662 | 4.98 | 28.9 |
+| slow | 1.0708 | 5.04 | 38.7 |
+| fast | 1.0639 | 4.98 | 38.5 |
 
-The spread of `vbg` at 27 C over ten seeds at tt is 4.98 mV sigma around 1.0663 V on the extracted core (CI run) and 5.47 mV sigma around 1.0690 V on the schematic (`signoff sim signoff/norcab.toml drift --corner tt --samples 10 --schematic`, 2026-12-25, largest drift 38.7 ppm/C). The two views draw their mismatch in a different order of instances, so their seeds do not pair up. The extracted netlist keeps one instance per unit HBT and rsil unit, 144 and 57, so each keeps its own draw.
+The spread of `vbg` at 27 C over ten seeds at tt is 4.98 mV sigma around 1.0662 V on the extracted core (CI run) and 5.47 mV sigma around 1.0690 V on the schematic (`signoff sim signoff/norcab.toml drift --corner tt --samples 10 --schematic`, 2026-12-25, largest drift 38.7 ppm/C). The two views draw their mismatch in a different order of instances, so their seeds do not pair up. The extracted netlist keeps one instance per unit HBT and rsil unit, 144 and 57, so each keeps its own draw.
 
 ![state difference before the search and after calibration](doc/difference.png)
 
@@ -134,7 +139,7 @@ The spread of `vbg` at 27 C over ten seeds at tt is 4.98 mV sigma around 1.0663 
 
 ### Crossings
 
-`make crossings` ran the shortest benches at four crossings of the ranges on the extracted core (`runs/crossings.log`, 2026-12-25, started 15:01 UTC, before the HBT self-heating was turned off in the simulated extraction). Every row of those benches is met except `decision_noise`, which is missed at three of the four crossings as at the locked corners. Two unit decks were mended after that run, and the swap switch size after an earlier one (doc/notes/crossings.md).
+`make crossings` ran the shortest benches and the powerup bench at four crossings of the ranges on the extracted core (`runs/crossings.log`, 2026-12-26, present sources). Every row of those benches is met except `decision_noise` (87.4, 128.9, 94.9 and 119.1 uV at ss_cold_high, ff_hot_low, ss_cold_low_bcs and ff_hot_high_wcs), which is missed at the locked corners too (doc/notes/crossings.md).
 
 ### Verilog-A model
 
@@ -144,9 +149,9 @@ The spread of `vbg` at 27 C over ten seeds at tt is 4.98 mV sigma around 1.0663 
 
 ### Calibration logic
 
-`make flow` runs the kit's stock OpenROAD flow on `cal_ctrl` (settings in `flow/`): slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 2 MHz clock with a 5% derate on cells and nets, clock tree clusters of 8, tracks at 0.48 and 0.42 um and fill without decap cells. In the CI run detailed routing left no violation, the worst slack was 0.3218 ns at the slow corner and 0.1063 ns at the fast one (both hold), the core area was 6,363 um^2 in a die of 13,425 um^2, and OpenROAD's report gave 5.84 uW for the logic at the typical corner with an input activity of 0.1, which the datasheet adds to the supply current as 4.9 uA, an estimate.
+`make flow` runs the kit's stock OpenROAD flow on `cal_ctrl` (settings in `flow/`): slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 2 MHz clock with a 5% derate on cells and nets, clock tree clusters of 8, tracks at 0.48 and 0.42 um and fill without decap cells. In the CI run detailed routing left no violation, the worst slack was 0.3097 ns at the slow corner and 0.1047 ns at the fast one (both hold), the core area was 8,361 um^2 in a die of 16,357 um^2, and OpenROAD's report gave 10.53 uW for the logic at the typical corner with an input activity of 0.1. The state register is kept out of yosys's FSM recoding so that the decode of the unused encodings stays, and that decode is most of the rise from 5.84 uW before the bracket (doc/notes/cal_ctrl.md).
 
-The logic bench (`benches/logic.py`) runs `tests/logic/cal_ctrl_tb.sv` in Icarus against a behavioural core and comparator that follow the model's equations: 132 calibrations, among them every mismatch from -15.5 to +15.5 LSB in quarter-LSB steps, both signs, `rdy` after the time-out, both rails and a reset in the middle of a search. It found no failure, and the largest residual was 0.5 LSB. The reset test (`tests/logic/cal_ctrl_reset_tb.sv`) holds `rst_n` low with every input unknown and then known, and found no unknown output.
+The logic bench (`benches/logic.py`) runs `tests/logic/cal_ctrl_tb.sv` in Icarus against a behavioural core and comparator that follow the model's equations: 547 calibrations, among them every mismatch from -15.5 to +15.5 LSB in quarter-LSB steps, balance points on and near every code boundary, 305 searches with one decision flipped by the bench's comparator (194 of them rerun, as a search that ends two or more LSB off must), searches with flips in both passes (3 end with `error`), 4 forced unused state encodings (all 4 start a new calibration), `rdy` after the time-out, both rails and a reset in the middle of a search. It found no failure, the largest residual was 0.5 LSB, and `rdy` to `done` took 72.65 us for one search and 125.15 us with a rerun. The reset test (`tests/logic/cal_ctrl_reset_tb.sv`) holds `rst_n` low with every input unknown and then known, and found no unknown output.
 
 ### Planted faults
 
@@ -157,7 +162,7 @@ Each fault is a patch that signoff applies to a copy of the project. All four we
 | `tests/faults/layout_short.patch` | the two Q2 columns of the drawn array take the Q1 collector bus | LVS of the core (`signoff/core.toml`) |
 | `tests/faults/vcp_diode_width.patch` | the vcp diode of the bias block typed ten times too wide | `saturation`, -207.4 to -319.7 mV against at least 50 |
 | `tests/faults/dac_bit2_weight.patch` | bit 2 of the trim DAC pasted with the sixteen units of bit 4 | `model_agreement`, 2.42 to 2.90 mV against at most 1 |
-| `tests/faults/logic_half_late.patch` | the half unit switched on with `done` instead of the check phase | `logic_bench`, 2442 failed checks |
+| `tests/faults/logic_half_late.patch` | the half unit switched on with `done` instead of the check phase | `logic_bench`, 10069 failed checks |
 
 ## Interface
 
@@ -174,7 +179,7 @@ Each fault is a patch that signoff applies to a copy of the project. All four we
 
 `rst_n` must stay low until AVDD has reached 3.0 V. A release during a slow supply ramp can run the search on a core without headroom and keep a wrong code: in the 1 ms ramp with `rst_n` released at 1 us (`make long`, tt, schematic, `runs/long.log`) the search ran with AVDD near 1.8 V and ended at code 0 with `error` high, while the same ramp with `rst_n` released at 3.0 V ended at code 15 with 0.193 mV between the states.
 
-The calibration waits for `rdy` (vbg above 0.73 to 0.85 V), then 20 cycles, then searches the five bits MSB first. Each bit is tried with the preamplifier in auto-zero in state A, then the mirror swaps to state B and the latch decides. Two more decisions then bracket the final code with one LSB of slack (the code minus one must read low and the code plus two high); a failed bracket runs the search once more, and a second one sets `error`. After the bracket the half unit is switched on, the final code is held 6 cycles in A, 6 in B and 6 in A again (the check phase the powerup bench reads), and `done` rises 72.5 us after `rdy`, or 125 us with a rerun (phase table in the datasheet). DONE_TIMES
+The calibration waits for `rdy` (vbg above 0.73 to 0.85 V), then 20 cycles, then searches the five bits MSB first. Each bit is tried with the preamplifier in auto-zero in state A, then the mirror swaps to state B and the latch decides. Two more decisions then bracket the final code with one LSB of slack (the code minus one must read low and the code plus two high); a failed bracket runs the search once more, and a second one sets `error`. After the bracket the half unit is switched on, the final code is held 6 cycles in A, 6 in B and 6 in A again (the check phase the powerup bench reads), and `done` rises 72.5 us after `rdy`, or 125 us with a rerun (phase table in the datasheet). In the powerup bench, whose 10 us supply ramp ends at 11 us, `done` rises at 87.0 us at tt, 89.0 us at slow and 85.0 us at fast (CI run).
 
 The kit's HBT and resistor mismatch gives `vbg` a spread of about 5 mV sigma at 27 C, mostly PTAT, which the mirror swap does not see. Q2 has 16 unit npn13G2 instances and Q1 has 128, and R1 and R2 are strings of 12 and 45 rsil units, each its own instance, so that this tilt stays near 3 mV per sigma over the temperature range (doc/notes/hbt_array.md). The row `drift_mismatch` holds the drift of ten seeds at every corner.
 
@@ -196,6 +201,7 @@ Runs too long for CI are make targets whose record, failures too, is committed:
 
 - `make long` runs the 1 ms supply ramps with DVDD first (`runs/long.toml`, about 35 minutes at tt) into `runs/long.log`.
 - `make crossings` runs each block's shortest bench at four crossings of the ranges (`runs/crossings.toml`) into `runs/crossings.log`.
+- `make noisy_seeds` sizes seeded noise sources from the noise bench at fast and runs the powerup bench there for the nominal case and ten seeds with them (`runs/noisy.toml`) into `runs/noisy_seeds.log`.
 - `make dac_transfer` runs the state difference at every trim code at tt (`runs/dac.toml`) into `runs/dac_transfer.log`.
 - `make model_yield SEEDS=FOLDER` runs the model bench at each corner and draws a thousand parts through the fitted model, beside the drift seeds of the signoff run in FOLDER (`runs/model_yield.log`).
 
@@ -207,7 +213,7 @@ The project needs `signoff`, the sign-off command installed on these machines, t
 
 ### Run time of CI
 
-The CI run that the tables quote (2026-12-25, started 19:33 UTC from a clean clone, empty HOME, 8 cores) took 30 minutes 2 seconds from start to end, of which `make test` took 1801 s. Its last lines were SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/norcab.toml`. The CPU time of everything it ran was 199.5 minutes (user and system, from `times` in `.ci/run`), so a machine of 2 cores would need at least 100 minutes. The settling transients of the static benches were then cut from 40 to 30 us, which took the loop bench from about 140 to 105 s, and a second clean-clone run (started 20:25 UTC) gave the same figures and verdicts in 30 minutes 22 seconds with 206.2 minutes of CPU. A third run (started 21:00 UTC, from a clone in /tmp with no lock beside it, after one change to the fixture that left the model bench's figures the same) took 29 minutes 56 seconds with 202.1 minutes of CPU and gave the same verdicts. The spread between the runs is larger than the cut, so neither aim holds with margin, which `signoff/pending` lists. The 66 calibration transients of the powerup and drift benches take most of the time (85 and 100 minutes of CPU when their seeds were run alone with `signoff sim` earlier that day). Two ways to cut the drift bench were tried and not taken (doc/notes/powerup_runtime.md).
+The CI run that the tables quote (2026-12-26, started 03:36 UTC from a clean clone beside the lock, empty HOME, 8 cores) took 35 minutes 20 seconds from start to end, of which `make test` took 2119 s. Its last lines were SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/norcab.toml`. The CPU time of everything it ran was 227.4 minutes (user and system, from `times` in `.ci/run`), so a machine of 2 cores would need at least 114 minutes. Both miss the aims of 28 minutes on 8 cores and 185 minutes of CPU, which `signoff/pending` lists. The 66 calibration transients take most of it: about 86 minutes for the 33 powerup runs and 92 for the 33 drift runs (from the run folders' times), against 66 and 82 in the run of 2026-12-25 at 22:04 UTC before the bracket. The bracket adds two decisions of 15 cycles to every calibration, the ripple bench adds 6 minutes, and the cuts that were made and tried are in doc/notes/powerup_runtime.md.
 
 ## Layout of the sources
 
@@ -218,14 +224,14 @@ The CI run that the tables quote (2026-12-25, started 19:33 UTC from a clean clo
 | `model/norcab.va` | Verilog-A model of the output against code, state, supply and temperature |
 | `flow/` | settings, constraints and hooks of the stock OpenROAD flow for `cal_ctrl` |
 | `layout/` | `core.py` (the core drawn with gdstk), `rules.py` (LU.b and wide-metal spacing), `extracted.py` (the simulated copy of the extraction), `plot.py`, and `extract.toml` for `signoff extract` |
-| `benches/` | sign-off benches (plain decks and command benches), hand-run unit decks and their copies for the crossings in `benches/unit/` |
-| `norcab/` | measurement code (loop gain, box drift, settling, averaging, saturation margin, DAC linearity, step pole, decision noise), the model's equations, fit and search, the flow's report parsing, ngspice runs and device look-up for command benches, the static reference fixture |
+| `benches/` | sign-off benches (plain decks and command benches), the logic's supply current that the powerup decks include (`logic_supply.inc`), hand-run unit decks and their copies for the crossings in `benches/unit/` |
+| `norcab/` | measurement code (loop gain, box drift, settling, averaging, saturation margin, DAC linearity, step pole, decision noise), the model's equations, fit and search, the flow's report parsing, ngspice runs and device look-up for command benches, the static reference fixture, the whole circuit with its logic for the drift and ripple benches (`calibration.py`) |
 | `scripts/gmid.py` | gm/ID tables of the kit's hv and lv MOS, written to `sizing/` (generated files) |
 | `scripts/core_ratio.py` | R2/R1 study on the full HBT model at the final array, written to `doc/core_ratio_table.md` |
 | `scripts/plots.py`, `scripts/datasheet.py`, `scripts/seeds.py` | datasheet plots, the datasheet's tables and the table of seeds from a signoff run |
 | `scripts/model_yield.py` | a thousand mismatch draws through the fitted model, beside the transistor seeds |
-| `runs/` | configurations and records of the runs outside CI (`make long`, `make crossings`, `make dac_transfer`, `make model_yield`) |
+| `runs/` | configurations and records of the runs outside CI (`make long`, `make crossings`, `make noisy_seeds`, `make dac_transfer`, `make model_yield`) |
 | `signoff/` | sign-off configurations (`norcab.toml`, `core.toml`), the copied lock, the pending list |
-| `mk/` | make rules of the logic, the layout, the crossings, the flow, the DAC transfer and the model |
+| `mk/` | make rules of the logic, the layout, the crossings, the noisy seeds, the flow, the DAC transfer and the model |
 | `tests/` | unit tests; inputs written for them in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes and plots |
+| `doc/` | design review table, design notes, the records of the decision-noise attempts (`doc/records/`) and plots |

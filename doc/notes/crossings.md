@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-`make crossings` runs the startup, loop, preamp_az, noise, psrr and powerup benches and the unit decks of the latch, level shifter, trim DAC and detector at four crossings of the ranges, with the drawn core extracted and the other blocks as schematics. `runs/crossings.log` is the record of the last run (2026-12-25, started 15:01 UTC).
+`make crossings` runs the startup, loop, preamp_az, noise, psrr and powerup benches and the unit decks of the latch, level shifter, trim DAC and detector at four crossings of the ranges, with the drawn core extracted and the other blocks as schematics. `runs/crossings.log` is the record of the last run (2026-12-26, on the sources with the bracket, the symmetric preamplifier and the new decision-noise estimate).
 
 | crossing | process and passives | temperature | AVDD, DVDD |
 |---|---|---|---|
@@ -24,6 +24,6 @@ The detector and latch figures after the fix come from the two hand runs named a
 
 ## Still open
 
-`decision_noise` (a row of the project's own, at most 50 uV) is missed at ss_cold_high (54.2 uV), ff_hot_low (80.4 uV) and ff_hot_high_wcs (88.4 uV), as at the slow and fast corners; it is listed in `signoff/pending` (doc/notes/decision_noise.md).
+`decision_noise` (a row of the project's own, at most 50 uV, out of reach after three recorded attempts) is missed at every crossing: 87.4 uV at ss_cold_high, 128.9 at ff_hot_low, 94.9 at ss_cold_low_bcs and 119.1 at ff_hot_high_wcs, as at the locked corners. The first run of that day stopped the noise bench at every crossing, because `runs/crossings.toml` still gave it the reference blocks alone while it now also simulates the preamplifier and latch; the bench's cell list was mended and the crossings run again.
 
 At ff_hot_high_wcs every `.op` of the loop bench needed source stepping and the crossing took 35 minutes, against about 14 at the others. The figures are met (phase margin 64.4 deg), and the locked corners do not show it.

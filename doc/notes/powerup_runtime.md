@@ -24,3 +24,13 @@ The settling transient that gives every static bench its nodeset now stops at 30
 Fifth round (signoff sim drift at tt, nominal, 2026-12-26, with the bracket in the logic). The drift bench's calibration run was to start from the settled reference with `rst_n` released. An operating point of the whole circuit and its logic from nodesets of the settled fixture (code 16, state A) failed at tt with every largest step (gmin and source stepping, then `Transient op failed`), and so did the same voltages as `.ic` without `uic` (NaN on every node). With `.ic` and `uic` the first time point failed in an HBT of the core, whose inner nodes start at 0 V. The run now powers the reference up on a 1 us ramp with `rst_n` released at 3.0 V, so `rdy` comes about 7 us after the start in place of about 13 us after the end of a 10 us ramp, and it ends when `done` rises (`stop when` in the deck), reading the output over the last microsecond of the check phase. Its calibration transient went from 160 s (to 92 us) to 133 s at tt, with the same code (15) and drift (13.67 ppm/C), and 0.0162 mV of draw agreement. A clock stopped at `done` but a run carried on to a fixed end saved little, since the clock's breakpoints and the bridges still took about 51 time points per cycle after `done` against 78 in an idle cycle before it. A cycle in which an output of the logic changes takes 180 to 330 points, so the decisions themselves set most of the cost.
 
 The logic's current pulse on DVDD (a 1 ns pulse of the flow's charge per cycle at each rising clock edge) cost nothing measurable: 30 us of the calibration deck took 52.1 s of CPU with it and 52.2 s without. A source that drew the charge from the slope of `clk` saved no time either (doc/notes/logic_supply.md).
+
+Sixth round (CI runs of 2026-12-26 from clean clones). With the bracket, the logic's supply current and the ripple bench, the first run (02:19 UTC) took 34 min 38 s; the 33 powerup runs took about 92 minutes of CPU and the 33 drift runs about 97 (from the times of their run folders). Three cuts were recorded:
+
+| cut | effect | taken |
+|---|---|---|
+| drift calibration on a 1 us ramp, ended by `stop when` at `done` (fifth round) | 160 to 133 s at tt on a loaded machine | yes |
+| drift calibration ended when the check phase swaps to state B, the output read in the microsecond before | about 6 us of 80 less a run; drift bench about 97 to 92 minutes in CI | yes |
+| 40 us of the drift calibration deck at tt with a clock falling over 499 ns (one set of edge breakpoints a cycle), with the logic pulse on the clock's corners, and with a 100 ns largest step | 75.6, 88.2 and 71.5 s of CPU against 78.5 s: more time points with the 1 fs corners, 9% less with the 100 ns step | no: the largest step changes the numerics that the stalls of doc/notes/calibration_stall.md depend on, for 9% |
+
+The second run (03:36 UTC) took 35 min 20 s and 227.4 min of CPU (README), against aims of 28 min and 185 min, which `signoff/pending` lists.
