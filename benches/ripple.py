@@ -47,6 +47,12 @@ def decision_timing(folder, header, netlist, dvdd):
 
 def most_sensitive(freq, transfer, pole, period, gap):
     """Harmonic of the decision rate with the largest weight of an avdd sine on one decision, and that weight."""
+    freq, transfer = np.asarray(freq, dtype=float), np.asarray(transfer, dtype=complex)
+    if freq.shape != transfer.shape or freq.size < 2 or np.any(np.diff(freq) <= 0) \
+            or not (np.all(np.isfinite(freq)) and np.all(np.isfinite(transfer))):
+        raise MeasureError("the supply transfer needs finite values at rising frequencies")
+    if not (pole > 0 and period > 0 and 0 < gap < period):
+        raise MeasureError(f"pole {pole}, period {period} and gap {gap} are not a decision's")
     best = None
     for harmonic in HARMONICS:
         f = harmonic / period

@@ -145,7 +145,7 @@ The spread of `vbg` at 27 C over ten seeds at tt is 4.98 mV sigma around 1.0662 
 
 `model/norcab.va` gives the output from the trim code, the mirror state, AVDD and temperature in the form of the bandgap equations. The model bench fits it at each corner to block runs of core, DAC, bias and output stage over -40 to 105 C (codes 0, 16 and 31 in both states, and 3.0 and 3.6 V), compiles it with OpenVAF and compares it with the transistors at the code of its own calibration search. In the CI run the fit left 12.5, 5.4 and 36.9 uV rms at tt, slow and fast, and the model stood within 0.0228, 0.0094 and 0.0745 mV of the transistors at code 15 with the half unit, at most 1 mV. The planted DAC fault (bit 2 with 16 units) took it to 2.42 to 2.90 mV.
 
-`make model_yield` (`runs/model_yield.log`, model fitted at each corner, seeds from the CI run of 19:33 UTC) calibrated a thousand draws of HBT area, R2/R1 and mirror ratio at the kit's sigmas with the logic's search. No part exceeded 80 ppm/C or 1 mV of state difference at any corner, and mean plus three sigma of the drift was 43.3, 55.1 and 49.5 ppm/C at tt, slow and fast. The model spreads the output at 27 C by 6.14 mV sigma against 4.98 to 5.00 mV over the ten transistor seeds of each corner, and the drift by 7.1 to 10.0 ppm/C sigma against 5.0 to 9.3. Both ratios (1.23, and 1.06 to 1.42) lie inside the 0.73 to 1.65 that ten seeds leave open at 90% confidence, so the two agree as far as ten seeds can tell. The model leaves out the mismatch of every device but the HBTs, the resistor strings and Ma and Mb, and draws no comparator offset or noise, so its state difference is the rounding alone and cannot exceed half an LSB. The state difference that the comparison chain leaves is the powerup bench's and the ripple bench's.
+`make model_yield` (`runs/model_yield.log`, model fitted at each corner, seeds from the CI run of 19:33 UTC) calibrated a thousand draws of HBT area, R2/R1 and mirror ratio at the kit's sigmas with the logic's search. No part exceeded 80 ppm/C or 1 mV of state difference at any corner, and mean plus three sigma of the drift was 43.3, 55.1 and 49.5 ppm/C at tt, slow and fast. The model spreads the output at 27 C by 6.14 mV sigma against 4.98 to 5.00 mV over the ten transistor seeds of each corner, and the drift by 7.1 to 10.0 ppm/C sigma against 5.0 to 9.3. Both ratios (1.23, and 1.06 to 1.42) lie inside the 0.73 to 1.65 that ten seeds leave open at 90% confidence, so the two agree as far as ten seeds can tell. The model leaves out the mismatch of every device but the HBTs, the resistor strings and Ma and Mb, and draws no comparator offset or noise, so its state difference is the rounding alone and cannot exceed half an LSB. Its search has no bracket, which a search without comparator offset or noise always passes. The state difference that the comparison chain leaves is the powerup bench's and the ripple bench's.
 
 ### Calibration logic
 
