@@ -209,7 +209,7 @@ Later findings from simulation of the first cut are added at the end of the tabl
      - The decision-noise figure held only the reference's output noise.
      - serious
      - The noise bench adds every term in quadrature: kT/C on the hold, input and ref capacitors, the preamplifier's noise sampled at the release and in the amplifying phase, and the latch's input noise over the gain at the strobe. A third attempt (core current, 4 and 8 pF input and hold capacitors) is recorded and not kept. The row stays unmet and listed as out of reach.
-     - noise bench, row ``decision_noise`` with ``out_of_reach`` in ``signoff/norcab.toml``: 105.5, 86.8 and 129.7 uV at tt, slow and fast against 50 (CI run); ``make noisy_seeds`` (``runs/noisy_seeds.log``: ten of eleven runs at fast ended 0.032 to 0.968 mV apart, seed 8 started a rerun that the deck's clock did not let finish); ``doc/notes/decision_noise.md``.
+     - noise bench, row ``decision_noise`` with ``out_of_reach`` in ``signoff/norcab.toml``: 105.5, 86.8 and 129.7 uV at tt, slow and fast against 50 (CI run); ``make noisy_seeds`` (``runs/noisy_seeds.log``: ten of eleven runs at fast ended 0.032 to 0.968 mV apart, seed 3 two codes from its noiseless code with its bracket passed, seed 8 started a rerun that the deck's clock did not let finish); ``doc/notes/decision_noise.md``.
    * - 26
      - A 2 mV AVDD sine near 400 kHz can move a decision by an LSB, and the search then ends on a wrong code with ``done`` high and ``error`` low.
      - serious

@@ -52,3 +52,7 @@ The input and hold capacitors cost no decision time either. The amplifying phase
 With the present deck (no logic supply current) the powerup runs with 8 pF ended on code 15 at tt, slow and fast, 0.227, 0.179 and 0.279 mV apart, against 0.218, 0.173 and 0.262 mV with 2 pF. On the deck that adds the logic's supply current (the main branch's working copy of 2026-12-26), two runs failed. With 8 pF the nominal run at fast stopped at 51 us in an HBT of the core, while the two seeds at fast finished. With 4 pF the nominal run at slow ended on code 15 but 3.67 mV apart: `vbg` fell 13 mV and rose 23 mV at 76 us, with no logic signal changing, and was still 3 mV low when the check phase read it. With 2 pF both runs finished, 0.262 mV apart at fast and 0.173 mV at slow. Neither failure is explained, so the capacitors stay at 2 pF until they are.
 
 The row is missed at every corner: 107.2 uV at tt, 88.2 uV at slow and 132.0 uV at fast with 2 pF, and 70.9, 57.4 and 89.3 uV at best with 8 pF. With 8 pF the preamplifier's sampled noise and the reference's output noise are of the same size. Below 50 uV at fast each term would need about half of its figure with 8 pF. For the auto-zero term that means about four times the capacitance that `out` carries while the auto-zero is closed. Most of it is the input capacitor, which the driver's loop cannot carry, and the rest the load and ref capacitors, which slow the amplifying phase as in the second attempt. For the reference term it means a core at about four times its current, beyond the 35 uA that the supply has to spare.
+
+## Noisy seeds on the present sources
+
+`make noisy_seeds` (2026-12-26, `runs/noisy_seeds.log`) ended seven of the eleven runs at fast on the code of the same seed without noise (CI run), two one code away and seed 3 two codes away (13 against 11, 0.968 mV apart against 0.126 mV) with its bracket passed and `error` low. Seed 8 failed its bracket, and its rerun could not finish before the powerup deck's clock stops. A bracket with one LSB of slack should catch a search two codes off unless its own decisions are disturbed as well, so the noise sources here move the decisions by more than the 130 uV of the estimate, or the same noise moved the search and the bracket alike. Which of the two was not found.
