@@ -213,7 +213,7 @@ The project needs `signoff`, the sign-off command installed on these machines, t
 
 ### Run time of CI
 
-The CI run that the tables quote (2026-12-26, started 03:36 UTC from a clean clone beside the lock, empty HOME, 8 cores) took 35 minutes 20 seconds from start to end, of which `make test` took 2119 s. Its last lines were SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/norcab.toml`. The CPU time of everything it ran was 227.4 minutes (user and system, from `times` in `.ci/run`), so a machine of 2 cores would need at least 114 minutes. Both miss the aims of 28 minutes on 8 cores and 185 minutes of CPU, which `signoff/pending` lists. The 66 calibration transients take most of it: about 86 minutes for the 33 powerup runs and 92 for the 33 drift runs (from the run folders' times), against 66 and 82 in the run of 2026-12-25 at 22:04 UTC before the bracket. The bracket adds two decisions of 15 cycles to every calibration, the ripple bench adds 6 minutes, and the cuts that were made and tried are in doc/notes/powerup_runtime.md.
+The CI run that the tables quote (2026-12-26, started 03:36 UTC from a clean clone beside the lock, empty HOME, 8 cores) took 35 minutes 20 seconds from start to end, of which `make test` took 2119 s. Its last lines were SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/norcab.toml`. The CPU time of everything it ran was 227.4 minutes (user and system, from `times` in `.ci/run`), so a machine of 2 cores would need at least 114 minutes. Both miss the aims of 28 minutes on 8 cores and 185 minutes of CPU, which `signoff/pending` lists. A last run on the commit with the ripple bench's input checks and their tests (started 04:17 UTC) gave the same figures and verdicts in 35 minutes 56 seconds with 228.5 minutes of CPU. The 66 calibration transients take most of it: about 86 minutes for the 33 powerup runs and 92 for the 33 drift runs (from the run folders' times), against 66 and 82 in the run of 2026-12-25 at 22:04 UTC before the bracket. The bracket adds two decisions of 15 cycles to every calibration, the ripple bench adds 6 minutes, and the cuts that were made and tried are in doc/notes/powerup_runtime.md.
 
 ## Layout of the sources
 
