@@ -103,7 +103,7 @@ def main():
     sine = f"{RIPPLE_V}*sin({omega}*time + {phase}) * (v(xdut.half) < {dvdd / 2})"
     # the step rises midway between release and strobe of the third decision
     step_at = release + 2 * period + gap / 2
-    step = calibration.ramp(1).replace(")", f" {step_at} {{vdd}} {step_at + STEP_RISE} {{vdd + {STEP_V}}})")
+    step = calibration.ramp(1, f" {step_at} {{vdd}} {step_at + STEP_RISE} {{vdd + {STEP_V}}}")
 
     cases = [run_case(folder, header, netlist, "sine", dvdd, ripple=sine),
              run_case(folder, header, netlist, "step", dvdd, supply=step)]

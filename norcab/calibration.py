@@ -1,4 +1,4 @@
-"""The powerup deck's whole circuit and logic on a steady supply, for command benches."""
+"""The powerup deck's whole circuit and logic on a fast supply ramp, for command benches."""
 
 import os
 import re
@@ -14,9 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 RAMP_START_US = 0.2
 
 
-def ramp(rise_us):
-    """Avdd from 0 to vdd in rise_us."""
-    return f"pwl(0 0 {RAMP_START_US}u 0 {RAMP_START_US + rise_us}u {{vdd}})"
+def ramp(rise_us, later=""):
+    """Avdd from 0 to vdd in rise_us, then the pwl points of later."""
+    return f"pwl(0 0 {RAMP_START_US}u 0 {RAMP_START_US + rise_us}u {{vdd}}{later})"
 
 
 def replace_line(deck, pattern, line):
@@ -48,5 +48,5 @@ def whole_circuit(folder, stop_us, stop_when, step_ns=50, rise_us=1, supply=None
     deck = replace_line(deck, r"^\.param trst = .*$", f".param trst = {{{RAMP_START_US}u + {rise_us}u*min(3.0/vdd, 1)}}")
     if clock_cycles is not None:
         deck = replace_line(deck, r"^\.param clock_cycles = .*$", f".param clock_cycles = {clock_cycles}")
-    deck = replace_line(deck, r"^tran 50n 115u uic$", f"stop {stop_when}\ntran {step_ns}n {stop_us}u uic")
+    deck = replace_line(deck, r"^tran 50n \S+ uic$", f"stop {stop_when}\ntran {step_ns}n {stop_us}u uic")
     return re.sub(r"(?im)^\.end\s*$", "", deck)
