@@ -15,11 +15,10 @@ vdvdd dvdd_s 0 {dvdd}
 rdvdd dvdd_s dvdd 2
 cdvdd dvdd 0 100p
 
-* clock 2 MHz through 1 kohm with 1 ns edges; it stops after 190 cycles (95 us), 6 us after done
-* at slow, as a system may stop it once calibrated, because each edge costs time points
-.param clock_cycles = 190
-vclk clk_s 0 pulse(0 {dvdd} 0 1n 1n 249n 500n {clock_cycles})
-rclk clk_s clk 1k
+* the clock stops after 95 us, some microseconds after done at slow, as a system may stop it
+* once calibrated, because each edge costs time points
+.param clock_cycles = 95
+.include clock.inc
 
 * reset released once avdd has reached 3.0 V
 .param trst = {1u + 10u*min(3.0/vdd, 1)}

@@ -12,7 +12,6 @@ from norcab.measure import MeasureError, average, settling_time, whole_cycles  #
 from norcab import waves  # noqa: E402
 
 RAMP_END = 11e-6
-CYCLE = 500e-9
 WINDOW = 0.5e-6
 
 
@@ -48,18 +47,24 @@ def figures(data, dvdd, start=RAMP_END):
     half_rail = dvdd / 2
     done_at, code, error, check, before = calibration(data, dvdd)
 
+    # the output's movement over one auto-zero phase before the first release, the phase's length
+    # taken from the second decision
     first_swap = waves.edges(time, data["v(xdut.swap)"], half_rail, rising=True)[0]
-    az_fall = waves.edges(time, data["v(xdut.az)"], half_rail, rising=False, before=first_swap)
-    if not az_fall:
-        raise MeasureError("auto-zero was never released before the first swap")
-    msb_start = az_fall[-1] - 6 * CYCLE
-    msb_drift = abs(np.interp(az_fall[-1], time, vbg) - np.interp(msb_start, time, vbg))
+    az_fall = waves.edges(time, data["v(xdut.az)"], half_rail, rising=False)
+    first = [at for at in az_fall if at < first_swap]
+    second = [at for at in az_fall if at > first_swap]
+    az_rise = [at for at in waves.edges(time, data["v(xdut.az)"], half_rail, rising=True)
+               if first and second and first[-1] < at < second[0]]
+    if not az_rise:
+        raise MeasureError("the first two decisions show no auto-zero phase between their releases")
+    msb_start = first[-1] - (second[0] - az_rise[0])
+    msb_drift = abs(np.interp(first[-1], time, vbg) - np.interp(msb_start, time, vbg))
 
     end = time[-1]
     final = average(time, vbg, end - 10e-6, end)
     vbg_settle = start + settling_time(time, vbg, final, 1e-3 * final, start=start)
     # the logic draws its charge at each clock edge, so dvdd is averaged over whole cycles while the clock runs
-    clock_start, clock_stop = whole_cycles(waves.edges(time, data["v(clk)"], half_rail), done_at + CYCLE)
+    clock_start, clock_stop = whole_cycles(waves.edges(time, data["v(clk)"], half_rail), done_at)
     supply_ua = 1e6 * (average(time, -data["i(vavdd)"], done_at + 5e-6, end)
                        + average(time, -data["i(vdvdd)"], clock_start, clock_stop))
     collector = max(data["v(xdut.xcore.c1)"].max(), data["v(xdut.xcore.c2)"].max())

@@ -7,8 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from norcab import fixture, spice  # noqa: E402
-from norcab.measure import MeasureError  # noqa: E402
+from norcab import fixture, spice, waves  # noqa: E402
 
 TRANSFER = """.options method=gear
 .control
@@ -24,10 +23,7 @@ def supply_transfer(folder, header, netlist, name="psrr"):
     start = spice.nodeset(spice.settle(folder, header, netlist, fixture.reference(0, 16)))
     circuit = fixture.reference(0, 16, supply="vavdd avdd 0 dc {vdd} ac 1")
     spice.run(folder, name, f"* supply transfer\n{header}\n{netlist}\n{circuit}{start}\n{TRANSFER.format(name=name)}")
-    data = np.loadtxt(folder / f"{name}.txt", ndmin=2)
-    if data.shape[1] < 4 or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{name}.txt is not frequency and a complex gain")
-    return data[:, 0], data[:, 1] + 1j * data[:, 3]
+    return waves.read_transfer(folder / f"{name}.txt")
 
 
 def main():

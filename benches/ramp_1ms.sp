@@ -14,10 +14,9 @@ vdvdd dvdd_s 0 {dvdd}
 rdvdd dvdd_s dvdd 2
 cdvdd dvdd 0 100p
 
-* clock 2 MHz through 1 kohm with 1 ns edges, running for the whole run
-.param clock_cycles = 2220
-vclk clk_s 0 pulse(0 {dvdd} 0 1n 1n 249n 500n {clock_cycles})
-rclk clk_s clk 1k
+* the clock runs for the whole run
+.param clock_cycles = 1110
+.include clock.inc
 * rst_n released when avdd reaches 3.0 V (at 910 us for 3.3 V, at the end of the ramp for 3.0 V)
 .param trst={1e-6 + 1e-3 * min(3.0 / vdd, 1)}
 vrst rst_s 0 pwl(0 0 {trst} 0 {trst + 5e-9} {dvdd})

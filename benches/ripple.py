@@ -27,9 +27,9 @@ HARMONICS = range(1, 9)
 # two decisions are enough to find the decision period and the instants of release and strobe
 TIMING_STOP_US = 40
 
-# room for one rerun, done near 130 us; the run ends at done
+# room for one rerun, done near 125 us; the run ends at done
 STOP_US = 135
-CLOCK_CYCLES = 264
+CLOCK_CYCLES = 132
 
 
 def decision_timing(folder, header, netlist, dvdd):

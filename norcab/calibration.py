@@ -42,7 +42,8 @@ def whole_circuit(folder, stop_us, stop_when, step_ns=50, rise_us=1, supply=None
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     top = top.replace(".include cal_ctrl.spice", f".include {stdcells}\n{logic}")
     deck = replace_line(deck, r"^\.include \.\./spice/norcab\.spice$", top)
-    deck = replace_line(deck, r"^\.include logic_supply\.inc$", (ROOT / "benches/logic_supply.inc").read_text())
+    for include in ("clock.inc", "logic_supply.inc"):
+        deck = replace_line(deck, rf"^\.include {re.escape(include)}$", (ROOT / "benches" / include).read_text())
     source = f"vavdd avdd_s 0 {supply}" if ripple is None else f"vavdd avdd_r 0 {supply}\nbripple avdd_s avdd_r v = {ripple}"
     deck = replace_line(deck, r"^vavdd avdd_s 0 pwl\(.*\)$", source)
     deck = replace_line(deck, r"^\.param trst = .*$", f".param trst = {{{RAMP_START_US}u + {rise_us}u*min(3.0/vdd, 1)}}")

@@ -38,3 +38,17 @@ def edges(time, signal, threshold, rising=True, before=None):
         if before is None or at < before:
             found.append(at)
     return found
+
+
+def read_transfer(path):
+    """A frequency sweep written by wrdata of the real and imaginary part (frequency, real, frequency,
+    imaginary), as frequencies and complex values."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{Path(path).name} has a line that is not numbers: {error}") from None
+    if data.shape[1] != 4 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{Path(path).name} is not frequency and a complex value in four columns")
+    if not np.array_equal(data[:, 0], data[:, 2]) or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{Path(path).name} has frequency columns that differ or do not rise")
+    return data[:, 0], data[:, 1] + 1j * data[:, 3]

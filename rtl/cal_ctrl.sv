@@ -1,12 +1,11 @@
 `timescale 1ns/1ps
 
 module cal_ctrl #(
-    parameter int TIMEOUT_CYCLES = 256,
-    parameter int TAIL_CYCLES = 20,
-    parameter int AZ_CYCLES = 6,
-    parameter int RELEASE_CYCLES = 1,
-    parameter int SETTLE_CYCLES = 6,
-    parameter int CHECK_CYCLES = 6
+    parameter int TIMEOUT_CYCLES = 128,
+    parameter int TAIL_CYCLES = 10,
+    parameter int AZ_CYCLES = 3,
+    parameter int SETTLE_CYCLES = 3,
+    parameter int CHECK_CYCLES = 3
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -22,11 +21,10 @@ module cal_ctrl #(
     output logic       error
 );
 
-    // phases of one decision, search bit or bracket side
+    // phases of one decision, search bit or bracket side: the release on a rising edge,
+    // swap and strobe on the falling edges half a cycle into the release and strobe cycles
     localparam int RELEASE_START = AZ_CYCLES;
-    localparam int SETTLE_START = RELEASE_START + RELEASE_CYCLES;
-    localparam int STROBE_PHASE = SETTLE_START + SETTLE_CYCLES;
-    localparam int DECIDE_PHASE = STROBE_PHASE + 1;
+    localparam int STROBE_PHASE = RELEASE_START + SETTLE_CYCLES;
 
     // check phase and final settle
     localparam int CHECK_B_START = CHECK_CYCLES;
@@ -34,7 +32,7 @@ module cal_ctrl #(
     localparam int CHECK_LAST = 3 * CHECK_CYCLES - 1;
 
     // wide enough for the longest phase
-    localparam int COUNT_BITS = $clog2(TIMEOUT_CYCLES + TAIL_CYCLES + CHECK_LAST + DECIDE_PHASE + 2);
+    localparam int COUNT_BITS = $clog2(TIMEOUT_CYCLES + TAIL_CYCLES + CHECK_LAST + STROBE_PHASE + 2);
 
     typedef enum logic [2:0] {
         WAIT_RDY,
@@ -59,7 +57,8 @@ module cal_ctrl #(
     logic error_next;
 
     logic rdy_meta, rdy_sync;
-    logic cmp_held;
+    logic swap_window, swap_late, check_b;
+    logic strobe_window, strobe_late;
 
     // rdy synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -73,7 +72,7 @@ module cal_ctrl #(
     end
 
     // code - 1 must read too low and code + 2 too high
-    assign bracket_missed = upper ? cmp_held : !cmp_held;
+    assign bracket_missed = upper ? cmp : !cmp;
 
     // sequence
     always_comb begin
@@ -111,9 +110,9 @@ module cal_ctrl #(
 
             // five bits
             SEARCH: begin
-                if (count == COUNT_BITS'(DECIDE_PHASE)) begin
+                if (count == COUNT_BITS'(STROBE_PHASE)) begin
                     count_next = '0;
-                    code_next[bit_index] = cmp_held;
+                    code_next[bit_index] = cmp;
                     if (bit_index == 3'd0) begin
                         // the side below is skipped at code 0, the side above from code 30
                         state_next = BRACKET;
@@ -128,7 +127,7 @@ module cal_ctrl #(
 
             // bracket, then a rerun or error on a miss
             BRACKET: begin
-                if (count == COUNT_BITS'(DECIDE_PHASE)) begin
+                if (count == COUNT_BITS'(STROBE_PHASE)) begin
                     count_next = '0;
                     if (!upper && code <= 5'd29) begin
                         upper_next = 1'b1;
@@ -203,16 +202,8 @@ module cal_ctrl #(
         end
     end
 
-    // cmp is taken at the edge that ends the strobe cycle, when the latch has resolved
-    // and holds q after strobe falls, and is used one cycle later.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            cmp_held <= 1'b0;
-        else if ((state == SEARCH || state == BRACKET) && count == COUNT_BITS'(STROBE_PHASE))
-            cmp_held <= cmp;
-    end
-
     // registered outputs, decoded from the next state
+    // cmp is taken at the rising edge that ends the strobe, while the latch still holds its decision.
     logic deciding_next;
     assign deciding_next = state_next == SEARCH || state_next == BRACKET;
 
@@ -220,9 +211,10 @@ module cal_ctrl #(
         if (!rst_n) begin
             trim <= 5'b10000;
             half <= 1'b0;
-            swap <= 1'b0;
             az <= 1'b1;
-            strobe <= 1'b0;
+            swap_window <= 1'b0;
+            strobe_window <= 1'b0;
+            check_b <= 1'b0;
             pre_en <= 1'b0;
             done <= 1'b0;
         end else begin
@@ -232,16 +224,29 @@ module cal_ctrl #(
             else
                 trim <= code_next;
             half <= state_next == CHECK || state_next == FINISHED;
-            swap <= (deciding_next && count_next >= COUNT_BITS'(SETTLE_START)
-                     && count_next <= COUNT_BITS'(STROBE_PHASE))
-                 || (state_next == CHECK && count_next >= COUNT_BITS'(CHECK_B_START)
-                     && count_next < COUNT_BITS'(CHECK_A_START));
-            az <= !(deciding_next && count_next >= COUNT_BITS'(RELEASE_START)
-                    && count_next <= COUNT_BITS'(STROBE_PHASE));
-            strobe <= deciding_next && count_next == COUNT_BITS'(STROBE_PHASE);
+            az <= !(deciding_next && count_next >= COUNT_BITS'(RELEASE_START));
+            swap_window <= deciding_next && count_next >= COUNT_BITS'(RELEASE_START);
+            strobe_window <= deciding_next && count_next == COUNT_BITS'(STROBE_PHASE);
+            check_b <= state_next == CHECK && count_next >= COUNT_BITS'(CHECK_B_START)
+                       && count_next < COUNT_BITS'(CHECK_A_START);
             pre_en <= state_next == TAIL || deciding_next || state_next == CHECK;
             done <= state_next == FINISHED;
         end
     end
+
+    // half-cycle copies of the windows
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            swap_late <= 1'b0;
+            strobe_late <= 1'b0;
+        end else begin
+            swap_late <= swap_window;
+            strobe_late <= strobe_window;
+        end
+    end
+
+    // a window and its late copy never change at the same edge, so the gates cannot glitch
+    assign swap = (swap_window & swap_late) | check_b;
+    assign strobe = strobe_window & strobe_late;
 
 endmodule

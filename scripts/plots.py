@@ -97,18 +97,26 @@ def difference(spec, out, label):
     fig.savefig(out, dpi=80)
 
 
-def spectrum(spec, bench, name):
-    data = np.loadtxt(spec / bench / name, ndmin=2)
+def spectrum(path):
+    data = np.loadtxt(path, ndmin=2)
     if data.shape[1] < 2 or data.shape[0] < 10 or not np.all(np.isfinite(data[:, :2])):
-        raise MeasureError(f"{spec / bench / name} is not a frequency sweep")
+        raise MeasureError(f"{path} is not a frequency sweep")
     return data[:, 0], data[:, 1]
 
 
-def against_frequency(spec, out, bench, scale, ylabel, limit, title, log_y=False):
+def rejection(path):
+    """Frequencies and the supply rejection in dB from the psrr bench's complex transfer."""
+    freq, transfer = waves.read_transfer(path)
+    if np.any(transfer == 0):
+        raise MeasureError(f"{path} holds a transfer of zero")
+    return freq, -20 * np.log10(np.abs(transfer))
+
+
+def against_frequency(spec, out, bench, read, ylabel, limit, title, log_y=False):
     fig, axis = plt.subplots(figsize=(6.4, 3.2))
     for corner in ("tt", "slow", "fast"):
-        freq, values = spectrum(spec, bench, f"{corner}/{bench}.txt")
-        axis.plot(freq, scale(values), label=corner)
+        freq, values = read(spec / bench / corner / f"{bench}.txt")
+        axis.plot(freq, values, label=corner)
     axis.set_xscale("log")
     if log_y:
         axis.set_yscale("log")
@@ -123,12 +131,16 @@ def against_frequency(spec, out, bench, scale, ylabel, limit, title, log_y=False
 
 
 def psrr(spec, out, label):
-    against_frequency(spec, out, "psrr", lambda gain: -gain, "supply rejection (dB)", (50, "limit at 1 kHz"),
+    against_frequency(spec, out, "psrr", rejection, "supply rejection (dB)", (50, "limit at 1 kHz"),
                       f"avdd to vbg, state A, code 16, 10 pF, {VIEW}, {label}")
 
 
 def noise(spec, out, label):
-    against_frequency(spec, out, "noise", lambda density: density * 1e9, "output noise (nV/rtHz)", (200, "limit at 10 kHz"),
+    def density(path):
+        freq, values = spectrum(path)
+        return freq, values * 1e9
+
+    against_frequency(spec, out, "noise", density, "output noise (nV/rtHz)", (200, "limit at 10 kHz"),
                       f"vbg, .noise, state A, code 16, {VIEW}, {label}", log_y=True)
 
 
