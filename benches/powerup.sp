@@ -15,9 +15,9 @@ vdvdd dvdd_s 0 {dvdd}
 rdvdd dvdd_s dvdd 2
 cdvdd dvdd 0 100p
 
-* the clock stops after 95 us, some microseconds after done at slow, as a system may stop it
+* the clock stops after 92 us, some microseconds after done at slow, as a system may stop it
 * once calibrated, because each edge costs time points
-.param clock_cycles = 95
+.param clock_cycles = 92
 .include clock.inc
 
 * reset released once avdd has reached 3.0 V
@@ -34,7 +34,7 @@ cload vbg 0 10p
 
 .control
 save v(vbg) v(clk) v(done) v(error) v(xdut.swap) v(xdut.az) v(xdut.strobe) v(xdut.rdy) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.half) v(xdut.xcore.c1) v(xdut.xcore.c2) v(avdd) i(vavdd) i(vdvdd)
-tran 50n 115u uic
+tran 50n 105u uic
 set wr_singlescale
 set wr_vecnames
 wrdata powerup.txt v(vbg) v(clk) v(done) v(error) v(xdut.swap) v(xdut.az) v(xdut.strobe) v(xdut.rdy) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.half) v(xdut.xcore.c1) v(xdut.xcore.c2) v(avdd) i(vavdd) i(vdvdd)
