@@ -10,8 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from norcab.flow_report import (ReportError, box_area_um2, route_violations, session_problems,  # noqa: E402
-                                total_power_uw, worst_slack_ns)
+from norcab.flow_report import (ReportError, box_area_um2, charge_per_cycle_pc, clock_period_ns,  # noqa: E402
+                                nominal_voltage_v, route_violations, session_problems, total_power_uw,
+                                worst_slack_ns)
 
 SETUP = ROOT / "flow"
 THREADS = 2
@@ -106,6 +107,9 @@ def main():
 
     found = flow_variables(make, folder, env, ["RESULTS_DIR", "LOG_DIR", "REPORTS_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES",
                                                "TYP_LIB_FILES", "SDC_FILE"])
+    typical_liberty = one_liberty(found["TYP_LIB_FILES"], "TYP_LIB_FILES")
+    period = clock_period_ns(Path(found["SDC_FILE"]).read_text())
+    supply = nominal_voltage_v(Path(typical_liberty).read_text(errors="replace"))
     run(make + ["finish"], folder / "flow.log", folder, env, FLOW_MINUTES)
 
     results, logs, reports = (Path(found[name]) for name in ("RESULTS_DIR", "LOG_DIR", "REPORTS_DIR"))
@@ -118,15 +122,20 @@ def main():
 
     slow = session(folder, env, "slow", one_liberty(found["SLOW_LIB_FILES"], "SLOW_LIB_FILES"))
     fast = session(folder, env, "fast", one_liberty(found["FAST_LIB_FILES"], "FAST_LIB_FILES"))
-    typical = session(folder, env, "typical", one_liberty(found["TYP_LIB_FILES"], "TYP_LIB_FILES"), ACTIVITY)
+    typical = session(folder, env, "typical", typical_liberty, ACTIVITY)
+
+    power = total_power_uw(typical)
 
     print(f"route_violations = {violations}")
     print(f"slack_slow_ns = {worst_slack_ns(slow):.4f}")
     print(f"slack_fast_ns = {worst_slack_ns(fast):.4f}")
-    print(f"logic power at the typical corner ({Path(found['TYP_LIB_FILES']).stem}), 2 MHz clock, "
-          f"inputs toggling {ACTIVITY} times a clock cycle, activity propagated through the logic")
+    print(f"logic power at the typical corner ({Path(typical_liberty).stem}), {1e3 / period:g} MHz clock "
+          f"(period {period:g} ns in the SDC), inputs toggling {ACTIVITY} times a clock cycle, "
+          f"activity propagated through the logic")
     print(f"input_activity = {ACTIVITY}")
-    print(f"logic_power_uw = {total_power_uw(typical):.4f}")
+    print(f"logic_power_uw = {power:.4f}")
+    print(f"charge from the {supply:g} V supply in one clock cycle")
+    print(f"charge_per_cycle_pc = {charge_per_cycle_pc(power, period, supply):.3f}")
     print(f"core_area_um2 = {box_area_um2(slow, 'core'):.2f}")
     print(f"die_area_um2 = {box_area_um2(slow, 'die'):.2f}")
 

@@ -15,6 +15,8 @@ BENCHES = {
     "cal_ctrl_tb": ROOT / "tests/logic/cal_ctrl_tb.sv",
     "cal_ctrl_reset_tb": ROOT / "tests/logic/cal_ctrl_reset_tb.sv",
 }
+# clock duty cycles the main testbench runs at, the nominal one first
+DUTIES = (0.5, 0.4, 0.6)
 COMPILE_SECONDS = 60
 RUN_SECONDS = 300
 
@@ -43,38 +45,59 @@ def read_count(text, name):
     return int(value)
 
 
-def simulate(folder, top):
-    image = folder / f"{top}.vvp"
+def simulate(folder, top, duty=None):
+    name = top if duty is None else f"{top}_duty{round(100 * duty)}"
+    overrides = [] if duty is None else [f"-P{top}.DUTY={duty}"]
+    image = folder / f"{name}.vvp"
     try:
-        build = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image),
+        build = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, *overrides, "-o", str(image),
                                 str(BENCHES[top]), str(RTL)],
                                capture_output=True, text=True, timeout=COMPILE_SECONDS, cwd=folder)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"iverilog took more than {COMPILE_SECONDS} s on {top}") from None
+        raise BenchError(f"iverilog took more than {COMPILE_SECONDS} s on {name}") from None
     sys.stderr.write(build.stderr)
     if build.returncode != 0:
-        raise BenchError(f"iverilog failed on {top} with exit code {build.returncode}")
+        raise BenchError(f"iverilog failed on {name} with exit code {build.returncode}")
 
     try:
         run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
                              timeout=RUN_SECONDS, cwd=folder)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"{top} ran for more than {RUN_SECONDS} s") from None
-    (folder / f"{top}.log").write_text(run.stdout + run.stderr)
+        raise BenchError(f"{name} ran for more than {RUN_SECONDS} s") from None
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         sys.stderr.write(run.stdout[-4000:] + run.stderr[-4000:])
-        raise BenchError(f"vvp stopped on {top} with exit code {run.returncode}")
+        raise BenchError(f"vvp stopped on {name} with exit code {run.returncode}")
     return run.stdout
 
 
-def measure(folder):
-    main = simulate(folder, "cal_ctrl_tb")
-    for line in main.splitlines():
+def duty_run(folder, duty):
+    text = simulate(folder, "cal_ctrl_tb", duty)
+    for line in text.splitlines():
         if line.startswith("FAIL"):
-            print(line)
-    failures = read_count(main, "failures")
+            print(f"duty {duty:.0%}: {line}")
+    if abs(read_figure(text, "duty") - duty) > 1e-6:
+        raise BenchError(f"the testbench ran at a duty of {read_figure(text, 'duty')}, not {duty}")
+    failures = read_count(text, "failures")
+    calibrations = read_count(text, "calibrations")
+    timed = read_count(text, "half_cycles_timed")
+    print(f"duty {duty:.0%}: {calibrations} calibrations, {timed} half cycles timed, {failures} failures")
+    return text, failures, calibrations
+
+
+def measure(folder):
+    failures = 0
+    calibrations = 0
+    texts = []
+    for duty in DUTIES:
+        text, duty_failures, duty_calibrations = duty_run(folder, duty)
+        texts.append(text)
+        failures += duty_failures
+        calibrations += duty_calibrations
+
+    # the other figures come from the nominal duty
+    main = texts[0]
     residual = read_figure(main, "max_residual_lsb")
-    calibrations = read_count(main, "calibrations")
     flipped = read_count(main, "flipped_decision_cases")
     reruns = read_count(main, "reruns")
     bracket_errors = read_count(main, "bracket_errors")
@@ -85,11 +108,14 @@ def measure(folder):
 
     reset = simulate(folder, "cal_ctrl_reset_tb")
     for line in reset.splitlines():
-        if "unknown" in line and " = " not in line:
-            print(line)
+        if line.startswith("FAIL") or "unknown" in line and " = " not in line:
+            print(f"reset test: {line}")
     unknown = read_count(reset, "unknown_outputs")
+    failures += read_count(reset, "failures")
 
-    print(f"{calibrations} calibrations checked against the model")
+    print(f"{calibrations} calibrations checked against the model at duties of "
+          f"{', '.join(f'{duty:.0%}' for duty in DUTIES)}")
+    print(f"duties_run = {len(DUTIES)}")
     print(f"max_residual_lsb = {residual:.3f}")
     print(f"flipped_decision_cases = {flipped}")
     print(f"reruns = {reruns}")

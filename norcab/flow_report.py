@@ -75,6 +75,35 @@ def total_power_uw(text):
     return total * 1e6
 
 
+def clock_period_ns(sdc):
+    """Period of the one create_clock in an SDC, in ns."""
+    found = re.findall(r"^\s*create_clock\b.*?\s-period\s+(\S+)", sdc, re.M)
+    if len(found) != 1:
+        raise ReportError(f"expected one create_clock with a period, found {len(found)}")
+    period = _number(found[0], "the clock period")
+    if period <= 0:
+        raise ReportError(f"the clock period is {found[0]}")
+    return period
+
+
+def nominal_voltage_v(liberty):
+    """Supply voltage of a Liberty library, from its nom_voltage."""
+    found = re.findall(r"^\s*nom_voltage\s*:\s*([^;\s]+)\s*;", liberty, re.M)
+    if len(found) != 1:
+        raise ReportError(f"expected one nom_voltage in the library, found {len(found)}")
+    voltage = _number(found[0], "the nominal voltage")
+    if voltage <= 0:
+        raise ReportError(f"the nominal voltage is {found[0]}")
+    return voltage
+
+
+def charge_per_cycle_pc(power_uw, period_ns, supply_v):
+    """Charge drawn from the supply in one clock cycle, in pC."""
+    if power_uw < 0 or period_ns <= 0 or supply_v <= 0:
+        raise ReportError(f"no charge from {power_uw} uW, {period_ns} ns and {supply_v} V")
+    return power_uw * period_ns * 1e-3 / supply_v
+
+
 def box_area_um2(text, name):
     """Area of the line 'box NAME x0 y0 x1 y1' (in um) that the report session prints."""
     found = re.findall(rf"^box {name} (.*)$", text, re.M)

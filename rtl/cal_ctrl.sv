@@ -21,8 +21,9 @@ module cal_ctrl #(
     output logic       error
 );
 
-    // phases of one decision, search bit or bracket side: the release on a rising edge,
-    // swap and strobe on the falling edges half a cycle into the release and strobe cycles
+    // phases of one decision, search bit or bracket side
+    // az is released at a rising edge, and swap and strobe rise at the falling edge half a cycle
+    // into the release and strobe cycles.
     localparam int RELEASE_START = AZ_CYCLES;
     localparam int STROBE_PHASE = RELEASE_START + SETTLE_CYCLES;
 
@@ -109,6 +110,8 @@ module cal_ctrl #(
             end
 
             // five bits
+            // cmp is taken at the rising edge that ends the strobe, before the strobe falls and the
+            // latch resets.
             SEARCH: begin
                 if (count == COUNT_BITS'(STROBE_PHASE)) begin
                     count_next = '0;
@@ -203,7 +206,6 @@ module cal_ctrl #(
     end
 
     // registered outputs, decoded from the next state
-    // cmp is taken at the rising edge that ends the strobe, while the latch still holds its decision.
     logic deciding_next;
     assign deciding_next = state_next == SEARCH || state_next == BRACKET;
 

@@ -13,8 +13,8 @@ SUBCIRCUIT = ROOT / "spice" / "cal_ctrl.spice"
 TARGET_CODE = 21
 CASES = {
     "prompt": {"rdy_time": "5u", "stop_time": "80u"},
-    # rdy after the 256-cycle time-out, which ends at about 129 us
-    "late": {"rdy_time": "140u", "stop_time": "220u"},
+    # rdy after the 128-cycle time-out, which ends at about 129.5 us
+    "late": {"rdy_time": "140u", "stop_time": "215u"},
 }
 
 
@@ -76,7 +76,7 @@ def test_prompt_rdy(runs):
     assert result["done"] > 0.9
     assert result["error"] < 0.1
     assert result["half"] > 0.9
-    assert 75e-6 < result["done_time"] < 81e-6
+    assert 75e-6 < result["done_time"] < 77e-6
     assert "error_time" not in result
 
 
@@ -85,5 +85,5 @@ def test_late_rdy(runs):
     assert result.get("final_code") == TARGET_CODE, runs["late"][-3000:]
     assert result["done"] > 0.9
     assert result["error"] > 0.9
-    assert 125e-6 < result["error_time"] < 135e-6
-    assert 210e-6 < result["done_time"] < 216e-6
+    assert 128e-6 < result["error_time"] < 131e-6
+    assert 210e-6 < result["done_time"] < 212e-6

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from norcab.flow_report import (ReportError, box_area_um2, route_violations, session_problems, total_power_uw,
-                                worst_slack_ns)
+from norcab.flow_report import (ReportError, box_area_um2, charge_per_cycle_pc, clock_period_ns, nominal_voltage_v,
+                                route_violations, session_problems, total_power_uw, worst_slack_ns)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -76,3 +76,39 @@ def test_garbled_route_records_raise():
     with pytest.raises(ReportError):
         box_area_um2("box core 17.76 18.9 17.76 113.4\n", "core")
     assert session_problems("worst slack max 1.0\n[WARNING STA-0366] port 'nosuch' not found.\n") != []
+
+
+def test_clock_period_of_the_project_sdc():
+    sdc = (Path(__file__).resolve().parents[1] / "flow" / "cal_ctrl.sdc").read_text()
+    assert clock_period_ns(sdc) == pytest.approx(1000.0)
+    assert clock_period_ns("create_clock -name clk -period 500 [get_ports clk]\n") == pytest.approx(500.0)
+
+
+@pytest.mark.parametrize("sdc", [
+    "",
+    "create_clock -name clk [get_ports clk]\n",
+    "create_clock -name clk -period 1k [get_ports clk]\n",
+    "create_clock -name clk -period -1000 [get_ports clk]\n",
+    "create_clock -name a -period 1000 [get_ports a]\ncreate_clock -name b -period 500 [get_ports b]\n",
+    "# create_clock -name clk -period 1000 [get_ports clk]\n",
+])
+def test_garbled_clock_raises(sdc):
+    with pytest.raises(ReportError):
+        clock_period_ns(sdc)
+
+
+def test_nominal_voltage():
+    assert nominal_voltage_v("library (typ) {\n  nom_voltage : 1.2;\n  nom_temperature : 25;\n") == pytest.approx(1.2)
+    for text in ("", "  nom_voltage : 1.2;\n  nom_voltage : 1.08;\n", "  nom_voltage : high;\n", "  nom_voltage : 0;\n"):
+        with pytest.raises(ReportError):
+            nominal_voltage_v(text)
+
+
+def test_charge_per_cycle():
+    # 10.53 uW over a 500 ns cycle from 1.2 V
+    assert charge_per_cycle_pc(10.53, 500.0, 1.2) == pytest.approx(4.3875)
+    assert charge_per_cycle_pc(10.53, 1000.0, 1.2) == pytest.approx(8.775)
+    assert charge_per_cycle_pc(6.0, 1000.0, 1.2) == pytest.approx(5.0)
+    for power, period, supply in ((-1.0, 1000.0, 1.2), (6.0, 0.0, 1.2), (6.0, 1000.0, -1.2)):
+        with pytest.raises(ReportError):
+            charge_per_cycle_pc(power, period, supply)

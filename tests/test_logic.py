@@ -34,8 +34,9 @@ def test_logic_bench(tmp_path):
     illegal = logic.read_count(run.stdout, "illegal_states")
     assert illegal > 0
     assert logic.read_count(run.stdout, "illegal_states_recovered") == illegal
-    assert 72.5 <= logic.read_figure(run.stdout, "rdy_to_done_one_search_us") <= 73.0
-    assert 125.0 <= logic.read_figure(run.stdout, "rdy_to_done_rerun_us") <= 125.5
+    assert logic.read_count(run.stdout, "duties_run") == len(logic.DUTIES) == 3
+    assert 70.0 <= logic.read_figure(run.stdout, "rdy_to_done_one_search_us") <= 71.0
+    assert 119.0 <= logic.read_figure(run.stdout, "rdy_to_done_rerun_us") <= 120.0
 
 
 def test_logic_bench_fails_without_its_tools(tmp_path):

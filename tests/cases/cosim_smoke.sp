@@ -14,7 +14,7 @@ cal_ctrl through d_cosim, typical corner, comparator from the trim code
 Vdvdd dvdd 0 {dvdd}
 
 * bench drive through 1 kohm
-Vclk clk_src 0 PULSE(0 {dvdd} 0.25u 5n 5n 245n 500n)
+Vclk clk_src 0 PULSE(0 {dvdd} 0.5u 5n 5n 495n 1u)
 Rclk clk_src clk 1k
 Vrst rst_src 0 PWL(0 0 1u 0 1.005u {dvdd})
 Rrst rst_src rst_n 1k

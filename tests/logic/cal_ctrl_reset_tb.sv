@@ -2,8 +2,10 @@
 
 module cal_ctrl_reset_tb;
 
-    localparam real CLOCK_PERIOD = 500.0;
+    localparam real CLOCK_PERIOD = 1000.0;
     localparam int CYCLES = 8;
+    // rdy to done is 70 cycles, and the time-out 128
+    localparam int CALIBRATION_CYCLES = 160;
 
     logic clk = 1'bx;
     logic rst_n = 1'bx;
@@ -13,6 +15,7 @@ module cal_ctrl_reset_tb;
     logic half, swap, az, strobe, pre_en, done, error;
 
     int unknown_outputs = 0;
+    int failures = 0;
     int samples = 0;
 
     cal_ctrl dut (
@@ -35,9 +38,10 @@ module cal_ctrl_reset_tb;
             $display("%s at %0t: outputs %b, %0d unknown", phase, $time, outputs, unknown);
     endtask
 
+    // each half cycle is sampled, so the registers of both edges are seen
     task automatic clock_cycles(input string phase, input logic low, input logic high,
-                                input logic counted);
-        repeat (CYCLES) begin
+                                input logic counted, input int cycles = CYCLES);
+        repeat (cycles) begin
             clk = low;
             #(CLOCK_PERIOD / 2);
             if (counted)
@@ -80,8 +84,28 @@ module cal_ctrl_reset_tb;
         cmp = 1'b1;
         clock_cycles("reset, inputs known", 1'b0, 1'b1, 1'b1);
 
+        // a whole calibration after the release, then the wait for rdy to its time-out
+        rst_n = 1'b1;
+        clock_cycles("calibration after reset", 1'b0, 1'b1, 1'b1, CALIBRATION_CYCLES);
+        if (done !== 1'b1) begin
+            $display("FAIL at %0t: no done after the release", $time);
+            failures++;
+        end
+        rdy = 1'b0;
+        #37;
+        rst_n = 1'b0;
+        #5;
+        sample("reset, inputs known");
+        rst_n = 1'b1;
+        clock_cycles("waiting for rdy after reset", 1'b0, 1'b1, 1'b1, CALIBRATION_CYCLES);
+        if (error !== 1'b1) begin
+            $display("FAIL at %0t: no error after the release without rdy", $time);
+            failures++;
+        end
+
         $display("reset_samples = %0d", samples);
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("failures = %0d", failures);
         $finish;
     end
 

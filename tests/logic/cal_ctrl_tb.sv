@@ -1,12 +1,16 @@
 `timescale 1ns/1ps
 
-module cal_ctrl_tb;
+module cal_ctrl_tb #(
+    parameter real DUTY = 0.5
+);
 
-    localparam real CLOCK_PERIOD = 500.0;
-    localparam int TIMEOUT = 256;
-    localparam int TAIL = 20;
-    localparam int BIT = 15;
-    localparam int CHECK = 6;
+    localparam real CLOCK_PERIOD = 1000.0;
+    localparam real HIGH_TIME = DUTY * CLOCK_PERIOD;
+    localparam real LOW_TIME = CLOCK_PERIOD - HIGH_TIME;
+    localparam int TIMEOUT = 128;
+    localparam int TAIL = 10;
+    localparam int BIT = 7;
+    localparam int CHECK = 3;
     localparam int SYNC = 2;
     localparam int DONE_CYCLES = 4;
     localparam int MAX_MESSAGES = 30;
@@ -51,7 +55,21 @@ module cal_ctrl_tb;
         .pre_en(pre_en), .done(done), .error(error)
     );
 
-    always #(CLOCK_PERIOD / 2) clk = ~clk;
+    initial forever begin
+        #(LOW_TIME) clk = 1'b1;
+        #(HIGH_TIME) clk = 1'b0;
+    end
+
+    // outputs are read in the middle of each half cycle, away from the edges of either
+    task automatic high_half();
+        @(posedge clk);
+        #(HIGH_TIME / 2);
+    endtask
+
+    task automatic low_half();
+        @(negedge clk);
+        #(LOW_TIME / 2);
+    endtask
 
     // core model
     // units counts the DAC units on side a, half unit included; mismatch is
@@ -86,9 +104,16 @@ module cal_ctrl_tb;
     logic [31:0] flips = '0;
     int strobes = 0;
 
-    always @(negedge az) held = vbg_now();
+    realtime release_time = 0.0;
+    realtime strobe_time = 0.0;
+
+    always @(negedge az) begin
+        held = vbg_now();
+        release_time = $realtime;
+    end
 
     always @(posedge strobe) begin
+        strobe_time = $realtime;
         #20;
         cmp = (vbg_now() < held) ^ (strobes < 32 && flips[strobes] === 1'b1);
         strobes++;
@@ -107,6 +132,26 @@ module cal_ctrl_tb;
             $display("FAIL at %0t: %s", $time, what);
         messages++;
     endtask
+
+    // release to state B is the high time and the strobe the low time, whatever the duty
+    int half_cycles_timed = 0;
+
+    always @(posedge swap) begin
+        if (az === 1'b0 && rst_n === 1'b1) begin
+            half_cycles_timed++;
+            if ($realtime - release_time - HIGH_TIME > 1.0 || HIGH_TIME - ($realtime - release_time) > 1.0)
+                fail($sformatf("state B %0.1f ns after the release, expected %0.1f ns",
+                               $realtime - release_time, HIGH_TIME));
+        end
+    end
+
+    always @(negedge strobe) begin
+        if (rst_n === 1'b1) begin
+            half_cycles_timed++;
+            if ($realtime - strobe_time - LOW_TIME > 1.0 || LOW_TIME - ($realtime - strobe_time) > 1.0)
+                fail($sformatf("strobe %0.1f ns wide, expected %0.1f ns", $realtime - strobe_time, LOW_TIME));
+        end
+    end
 
     function automatic int unknown_bits();
         logic [11:0] outputs;
@@ -134,6 +179,17 @@ module cal_ctrl_tb;
                            code, exp_half, exp_swap, exp_az, exp_strobe, exp_pre_en, exp_done));
     endtask
 
+    // both halves of the next cycle
+    task automatic expect_cycle(input string phase, input logic [4:0] code,
+                                input logic exp_half, input logic exp_swap,
+                                input logic exp_az, input logic exp_strobe,
+                                input logic exp_pre_en, input logic exp_done);
+        high_half();
+        expect_outputs(phase, code, exp_half, exp_swap, exp_az, exp_strobe, exp_pre_en, exp_done);
+        low_half();
+        expect_outputs(phase, code, exp_half, exp_swap, exp_az, exp_strobe, exp_pre_en, exp_done);
+    endtask
+
     task automatic expect_reset_state(input string phase);
         expect_outputs(phase, 5'd16, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0);
         if (error !== 1'b0)
@@ -143,13 +199,13 @@ module cal_ctrl_tb;
     // reset is asserted between clock edges and checked before the next one,
     // which shows that the assertion is asynchronous
     task automatic apply_reset(input string phase, input logic rdy_during_reset);
-        @(negedge clk);
+        low_half();
         #37;
         rst_n = 1'b0;
         rdy = rdy_during_reset;
         #5;
         expect_reset_state(phase);
-        repeat (3) @(negedge clk);
+        repeat (3) low_half();
         #11;
         rst_n = 1'b1;
     endtask
@@ -173,32 +229,34 @@ module cal_ctrl_tb;
         return search_code(mismatch_lsb, -1);
     endfunction
 
-    // one decision, a search bit or a bracket side, over the next BIT cycles:
-    // trial code in state A with auto-zero, release, state B, strobe, decide
-    // and return to A, the half unit off. seen is cmp in the decide cycle
+    // one decision, a search bit or a bracket side, over the next BIT cycles
+    // The auto-zero is released at cycle 3, state B starts in its second half and the strobe
+    // in the second half of cycle 6. seen is cmp at the end of the strobe, where the next
+    // rising edge takes it.
     task automatic decision(input string name, input logic [4:0] trial, output logic seen);
-        seen = 1'bx;
         for (int phase = 0; phase < BIT; phase++) begin
-            @(negedge clk);
-            if (phase < 6)
+            high_half();
+            if (phase < 3)
                 expect_outputs({name, " auto-zero"}, trial, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
-            else if (phase == 6)
+            else if (phase == 3)
                 expect_outputs({name, " release"}, trial, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0);
-            else if (phase < 13)
+            else
                 expect_outputs({name, " settle"}, trial, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0);
-            else if (phase == 13)
+            low_half();
+            if (phase < 3)
+                expect_outputs({name, " auto-zero"}, trial, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
+            else if (phase < 6)
+                expect_outputs({name, " settle"}, trial, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0);
+            else
                 expect_outputs({name, " strobe"}, trial, 1'b0, 1'b1, 1'b0, 1'b1, 1'b1, 1'b0);
-            else begin
-                expect_outputs({name, " decide"}, trial, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
-                seen = cmp;
-            end
         end
+        seen = cmp;
     endtask
 
     // first rising edge after a time
     function automatic realtime next_rising_edge(input realtime moment);
         realtime edge_time;
-        edge_time = CLOCK_PERIOD / 2;
+        edge_time = LOW_TIME;
         while (edge_time <= moment)
             edge_time += CLOCK_PERIOD;
         return edge_time;
@@ -230,11 +288,9 @@ module cal_ctrl_tb;
         realtime expected_done;
 
         // wait after rdy
-        for (n = 0; n < TAIL; n++) begin
-            if (n > 0)
-                @(negedge clk);
-            expect_outputs({name, ", tail"}, 5'd16, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
-        end
+        expect_outputs({name, ", tail"}, 5'd16, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
+        for (n = 1; n < TAIL; n++)
+            expect_cycle({name, ", tail"}, 5'd16, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
 
         // search and bracket, once more if the bracket fails
         searches = 0;
@@ -282,10 +338,9 @@ module cal_ctrl_tb;
         vbg_b = 0.0;
         residual = 0.0;
         for (n = 0; n < 3 * CHECK; n++) begin
-            @(negedge clk);
+            expect_cycle({name, ", check"}, decided, 1'b1, (n >= CHECK && n < 2 * CHECK),
+                         1'b1, 1'b0, 1'b1, 1'b0);
             check_states[n] = swap;
-            expect_outputs({name, ", check"}, decided, 1'b1, (n >= CHECK && n < 2 * CHECK),
-                           1'b1, 1'b0, 1'b1, 1'b0);
             if (error !== (error_before || !passed))
                 fail($sformatf("%s, check: error %b, expected %b", name, error, error_before || !passed));
             if (n == CHECK - 1)
@@ -300,8 +355,7 @@ module cal_ctrl_tb;
         final_code = decided;
         error_expected = error_before || !passed || final_code == 5'd0 || final_code == 5'd31;
         for (n = 0; n < DONE_CYCLES; n++) begin
-            @(negedge clk);
-            expect_outputs({name, ", done"}, decided, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1);
+            expect_cycle({name, ", done"}, decided, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1);
             if (error !== error_expected)
                 fail($sformatf("%s: error %b, expected %b", name, error, error_expected));
         end
@@ -374,7 +428,7 @@ module cal_ctrl_tb;
         start = -1;
         timed_out = 1'b0;
         while (start < 0) begin
-            @(negedge clk);
+            low_half();
             cycle++;
             if (cycle == rdy_cycle) begin
                 #100;
@@ -410,12 +464,12 @@ module cal_ctrl_tb;
         int cycle;
         mismatch = mismatch_lsb;
         apply_reset("reset before an interrupted search", 1'b0);
-        repeat (rdy_cycle) @(negedge clk);
+        repeat (rdy_cycle) low_half();
         #100;
         rdy = 1'b1;
         cycle = 0;
         while (!(trim === at_code && swap === 1'b1) && cycle < TIMEOUT + 600) begin
-            @(negedge clk);
+            low_half();
             cycle++;
         end
         if (trim !== at_code || swap !== 1'b1 || az !== 1'b0 || pre_en !== 1'b1
@@ -443,11 +497,11 @@ module cal_ctrl_tb;
             calibrate(mismatch_lsb, 5, 1'b1, code);
         end else begin
             mismatch = mismatch_lsb;
-            repeat (5) @(negedge clk);
+            repeat (5) low_half();
             #100;
             rdy = 1'b1;
             // into the second bit's settling in state B
-            repeat (SYNC + 1 + TAIL + BIT + 9) @(negedge clk);
+            repeat (SYNC + 1 + TAIL + BIT + 4) low_half();
             if (swap !== 1'b1 || pre_en !== 1'b1)
                 fail({name, ": not in state B of the second bit"});
         end
@@ -460,14 +514,14 @@ module cal_ctrl_tb;
         #100;
         release dut.state;
         // the edge after the release decodes the unused encoding
-        @(negedge clk);
+        low_half();
         calibrations++;
         strobes = 0;
         expect_outputs({name, ", next cycle"}, 5'd16, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0);
         if (error !== 1'b0)
             fail({name, ": error set after the unused encoding"});
         // rdy is still high and synchronised, so the wait after rdy follows
-        @(negedge clk);
+        low_half();
         if (pre_en !== 1'b1) begin
             fail({name, ": no fresh calibration"});
         end else begin
@@ -500,7 +554,7 @@ module cal_ctrl_tb;
         rst_n = 1'b0;
         #5;
         expect_reset_state("power-up reset");
-        repeat (2) @(negedge clk);
+        repeat (2) low_half();
         expect_reset_state("power-up reset, clocked");
 
         // mismatch of five LSB either way
@@ -536,14 +590,14 @@ module cal_ctrl_tb;
         interrupt(4.75, 5'd12, TIMEOUT + 20);
         calibrate(-3.25, -1, 1'b1, code);
 
-        // balance points on every code boundary k and 1/8 LSB either side,
-        // within 0..31: the bracket passes first time and the code is right
-        for (int k = 1; k <= 31; k++) begin
+        // balance points on every code boundary k and 1/8 LSB either side, from inside code 0
+        // to inside code 31: the bracket passes first time and the code is right
+        for (int k = 0; k <= 32; k++) begin
             for (int side = -1; side <= 1; side++) begin
                 real balance;
                 logic [4:0] right;
                 balance = k + 0.125 * side;
-                if (balance <= 31.0) begin
+                if (balance >= 0.0 && balance < 32.0) begin
                     apply_reset("reset", 1'b0);
                     calibrate(BALANCE - balance, 3 + (k + side) % 5, 1'b1, code);
                     right = side < 0 ? k - 1 : k;
@@ -652,10 +706,15 @@ module cal_ctrl_tb;
         illegal_state(-4.3, 3'd7, 1'b1);
         illegal_state(5.6, 3'd6, 1'b1);
 
+        if (half_cycles_timed == 0)
+            fail("no release to state B and no strobe was timed");
+
         // the time from rdy to done, one search and a rerun
         if (time_one_search == 0.0 || time_rerun == 0.0)
             fail("no time from rdy to done was measured for one search or a rerun");
 
+        $display("duty = %0.2f", DUTY);
+        $display("half_cycles_timed = %0d", half_cycles_timed);
         $display("calibrations = %0d", calibrations);
         $display("lsb_difference_mv = %0.4f", lsb_difference * 1e3);
         $display("max_residual_lsb = %0.3f", max_residual);
