@@ -29,3 +29,34 @@ The plain register costs power in the flow's estimate. The flow bench (`signoff 
 ## Bracket with one LSB of slack
 
 A bracket that decides the final code and the code plus one again sits on the same thresholds as the search, so a good part whose balance lies near a code boundary fails it about half the time at 50 uV of decision noise. The bracket therefore tries the code minus one, which must read too low, and the code plus two, which must read too high. A correct search is then about one LSB from both thresholds, and a search that ends two or more LSB from the balance fails one side. A side outside 0 to 31 is skipped. The testbench flips every search decision in turn at 1/8 LSB either side of every code boundary and checks that a search one LSB off keeps its code while one further off reruns to the right code.
+
+## Calibration clock of 1 MHz
+
+The calibration clock was lowered from 2 MHz to 1 MHz with every phase kept at its time. A decision, search bit or bracket side, now takes 7 cycles. The trial code is applied with the auto-zero closed at the rising edge that starts cycle 0, and the auto-zero is released at the rising edge of cycle 3. The mirror swaps to state B at the falling edge half a cycle later, and the strobe rises at the falling edge in cycle 6. The rising edge that ends cycle 6 takes `cmp` into the code, drops the strobe, returns the mirror to state A, closes the auto-zero and applies the next trial code. State A therefore settles 3.0 us on the new code before the release. The tail after `rdy` is 10 cycles, the time-out 128 cycles and the check phase 3 cycles in each state.
+
+The time from the release to state B is the high time of the clock and the strobe width is its low time, so both depend on the duty cycle, which must stay within 40 to 60%. The testbench runs at 50, 40 and 60% duty and checks both times against the high and low times of its clock at every decision. Outputs are read in the middle of each half cycle.
+
+`swap` and `strobe` are each the AND of a window register on the rising edge and its copy on the falling edge. Only one input of each gate changes at any edge, so the gates cannot glitch. In the check phase `swap` comes from a rising-edge register that is ORed in and changes only while the AND term is low. The kit has no falling-edge flip-flop, so the flow places a rising-edge flip-flop (sg13g2_dfrbpq_1) behind a clock inverter for the two copies.
+
+`cmp` is taken at the same rising edge that drops the strobe. The latch keeps its decision until the strobe has fallen, which comes a clock-to-output delay after that edge. The SDC times `cmp` from the falling edge that raises the strobe, with a budget of 300 ns that still leaves 100 ns at 60% duty, and its hold from the rising edge with 0.1 ns.
+
+The logic bench (`signoff sim signoff/norcab.toml logic`, 2026-12-26, RTL in Icarus) and the flow bench (`signoff sim signoff/norcab.toml flow`, 2026-12-26, routed layout with its extracted parasitics) gave the following figures.
+
+| Figure | Value |
+|---|---|
+| failures at 50, 40 and 60% duty | 0 |
+| calibrations checked, each duty | 551 |
+| reruns, each duty | 194 |
+| bracket errors, each duty | 3 |
+| unused state encodings recovered | 4 of 4 |
+| rdy to done, one search (us) | 70.15 |
+| rdy to done, with a rerun (us) | 119.15 |
+| unknown outputs in the reset test | 0 |
+| route violations | 0 |
+| worst slack, slow corner (ns) | 0.3199 |
+| worst slack, fast corner (ns) | 0.1044 |
+| logic power at the typical corner (uW) | 5.70 |
+| charge from DVDD per clock cycle (pC) | 4.75 |
+| core area (um^2) | 7,887 in a die of 15,942 |
+
+Both times from `rdy` to `done` include 0.15 us from `rdy` to the next rising edge, so a search with a rerun takes at most 120 us. The worst slacks are hold. The worst setup slack is 197.45 ns at the slow corner and 198.79 ns at the fast one, both on `cmp`. The charge per cycle is above the 4.39 pC of the 2 MHz logic, whose power was 10.53 uW, and the current pulse of `benches/logic_supply.inc` must follow it.
