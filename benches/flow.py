@@ -133,6 +133,7 @@ def main():
           f"(period {period:g} ns in the SDC), inputs toggling {ACTIVITY} times a clock cycle, "
           f"activity propagated through the logic")
     print(f"input_activity = {ACTIVITY}")
+    print(f"clock_mhz = {1e3 / period:g}")
     print(f"logic_power_uw = {power:.4f}")
     print(f"charge from the {supply:g} V supply in one clock cycle")
     print(f"charge_per_cycle_pc = {charge_per_cycle_pc(power, period, supply):.3f}")

@@ -111,10 +111,11 @@ def tables(spec, label):
 
     supply = command_figure(spec, "powerup", "tt", "supply_ua")
     power = command_figure(spec, "flow", "tt", "logic_power_uw")
+    clock = command_figure(spec, "flow", "tt", "clock_mhz")
     logic = power / LOGIC_SUPPLY
     out += ["", "| supply current at tt | uA | source |", "|---|---|---|",
             f"| both supplies after calibration, clock running | {supply:.1f} | powerup bench, transistors, the logic drawn as a pulse of the flow's charge per cycle at each rising clock edge |",
-            f"| of which the calibration logic at 2 MHz | {logic:.1f} | {power:.2f} uW from OpenROAD's report_power on the routed logic at the typical corner, over {LOGIC_SUPPLY} V |"]
+            f"| of which the calibration logic at {clock:g} MHz | {logic:.1f} | {power:.2f} uW from OpenROAD's report_power on the routed logic at the typical corner, over {LOGIC_SUPPLY} V |"]
     return "\n".join(out)
 
 

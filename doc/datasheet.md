@@ -1,6 +1,6 @@
 # NORCAB self-calibrating bandgap reference
 
-NORCAB is a Brokaw bandgap reference for the 12-bit ADC of a microcontroller on IHP SG13G2. It delivers about 1.066 V into a 10 pF load from an AVDD of 3.0 to 3.6 V over -40 to 105 C, and takes a 1.2 V DVDD and a 2 MHz clock from the system. At power-up it reads its core in both states of a swapped PMOS mirror and trims the mirror with a 5-bit current DAC until the two states agree. This removes the mirror mismatch, which a trim at one temperature would only hide, and leaves the HBT and resistor mismatch, which the core is sized for (16 and 128 unit HBTs, R1 and R2 of 12 and 45 rsil units).
+NORCAB is a Brokaw bandgap reference for the 12-bit ADC of a microcontroller on IHP SG13G2. It delivers about 1.066 V into a 10 pF load from an AVDD of 3.0 to 3.6 V over -40 to 105 C, and takes a 1.2 V DVDD and a 1 MHz clock from the system. At power-up it reads its core in both states of a swapped PMOS mirror and trims the mirror with a 5-bit current DAC until the two states agree. This removes the mirror mismatch, which a trim at one temperature would only hide, and leaves the HBT and resistor mismatch, which the core is sized for (16 and 128 unit HBTs, R1 and R2 of 12 and 45 rsil units).
 
 The core has two HBT groups, Q1 with eight times the emitter area of Q2, whose bases are the output. The PMOS mirror Ma/Mb feeds them through cascodes and four swap switches. In state A Ma feeds Q1 and Mb feeds Q2, and in state B they are exchanged, so a mirror error moves the output by the same amount in opposite directions in the two states. A PMOS common-source stage with Miller compensation drives the output. The trim DAC adds binary-weighted copies of the mirror current (1 to 16 units of 0.05%, and a half unit) to side a, against a fixed balance of 16 units on side b.
 
@@ -11,36 +11,39 @@ The core has two HBT groups, Q1 with eight times the emitter area of Q2, whose b
 | avdd | supply | 3.0 to 3.6 V | core, trim DAC, bias, output stage, level shifters |
 | dvdd | supply | 1.08 to 1.32 V | preamplifier, latch, threshold detector, calibration logic |
 | vss | ground | | common ground |
-| clk | input | dvdd | 2 MHz calibration clock |
+| clk | input | dvdd | 1 MHz calibration clock, duty cycle 40 to 60% |
 | rst_n | input | dvdd | active-low reset of the calibration logic |
 | vbg | output | avdd | reference output, 10 pF load |
 | done | output | dvdd | calibration finished, code held |
-| error | output | dvdd | no `rdy` within 256 cycles, the bracket after the search failed twice, or a final code of 0 or 31 |
+| error | output | dvdd | no `rdy` within 128 cycles, the bracket after the search failed twice, or a final code of 0 or 31 |
 
 `rst_n` must stay low until AVDD has reached 3.0 V. The logic releases its flip-flops asynchronously from `rst_n` and has no reset synchroniser, so the release must meet the recovery and removal times of the kit's flip-flops against the rising edge of `clk`. The flow times it as a synchronous input.
 
 ## Calibration
 
-After `rst_n` is released, the logic waits for `rdy` from the threshold detector (`vbg` above 0.73 to 0.85 V over the corners), then 20 cycles for the start-up tail. Each bit is then tried MSB first: the trial code is set in state A with the preamplifier in unity-gain auto-zero, auto-zero is released, the mirror swaps to state B, and the latch is strobed 3.5 us after the release. The latch output `cmp` is 1 when vbg(B) < vbg(A), which means the code is too low, and the bit is then kept.
+After `rst_n` is released, the logic waits for `rdy` from the threshold detector (`vbg` above 0.73 to 0.85 V over the corners), then 10 cycles for the start-up tail. Each bit is then tried MSB first: the trial code is set in state A with the preamplifier in unity-gain auto-zero, auto-zero is released at a rising clock edge, the mirror swaps to state B at the falling edge half a cycle later, and the latch is strobed at the falling edge 3.5 us after the release. The strobe ends at the next rising edge, where `cmp` is taken, the mirror returns to A and the next trial code is set. The latch output `cmp` is 1 when vbg(B) < vbg(A), which means the code is too low, and the bit is then kept.
 
-After the fifth bit, two more decisions bracket the final code c with one LSB of slack: at c - 1 the core must read too low and at c + 2 too high. A side outside 0 to 31 is skipped. A search that ended within one LSB of the balance passes, and one that ended two or more LSB off fails. On a failed bracket the search runs once more from the MSB, and a second failed bracket sets `error`. The half unit is then switched on, so the residual is within half an LSB, and the final code is held 6 cycles in A, 6 in B and 6 in A again. The preamplifier is then disabled and `done` rises, also when `error` is set.
+After the fifth bit, two more decisions bracket the final code c with one LSB of slack: at c - 1 the core must read too low and at c + 2 too high. A side outside 0 to 31 is skipped. A search that ended within one LSB of the balance passes, and one that ended two or more LSB off fails. On a failed bracket the search runs once more from the MSB, and a second failed bracket sets `error`. The half unit is then switched on, so the residual is within half an LSB, and the final code is held 3 cycles in A, 3 in B and 3 in A again. The preamplifier is then disabled and `done` rises, also when `error` is set.
 
-| phase (clock 2 MHz) | cycles | time |
+| phase (clock 1 MHz) | cycles | time |
 |---|---|---|
-| `rdy` synchroniser | 2 | 1 us |
-| wait after `rdy` | 20 | 10 us |
-| trial code, state A, auto-zero | 6 | 3 us |
-| auto-zero released | 1 | 0.5 us |
-| state B, settling | 6 | 3 us |
-| strobe, decision, return to A | 2 | 1 us |
-| five bits | 75 | 37.5 us |
-| bracket, two decisions | 30 | 15 us |
-| rerun of search and bracket, when the bracket fails | 105 | 52.5 us |
-| check phase, A, B, A | 18 | 9 us |
-| `rdy` to `done`, one search | 145 | 72.5 us |
-| `rdy` to `done`, with a rerun | 250 | 125 us |
+| `rdy` synchroniser | 2 | 2 us |
+| wait after `rdy` | 10 | 10 us |
+| trial code, state A, auto-zero | 3 | 3 us |
+| auto-zero released, state A (clock high time) | 0.5 | 0.5 us |
+| state B, settling | 3 | 3 us |
+| strobe (clock low time), then `cmp` taken | 0.5 | 0.5 us |
+| one decision | 7 | 7 us |
+| five bits | 35 | 35 us |
+| bracket, two decisions | 14 | 14 us |
+| rerun of search and bracket, when the bracket fails | 49 | 49 us |
+| check phase, A, B, A | 9 | 9 us |
+| `rdy` to `done`, one search | 70 | 70 us |
+| `rdy` to `done`, with a rerun | 119 | 119 us |
 
-`error` is set when `rdy` has not come within 256 cycles of the reset release, when the bracket fails after the rerun, or when the final code is 0 or 31. The search still runs whenever `rdy` arrives. State encodings that the sequence never uses lead back to the wait for `rdy` with the reset values, so a calibration starts again. In the powerup bench, whose 10 us supply ramp ends at 11 us, `done` rises at 87.0 us at tt, 89.0 us at slow and 85.0 us at fast, and the output is within 0.1% of its final value 77.8, 79.5 and 75.9 us after the end of the ramp (CI run). A calibration with a rerun ends 52.5 us later, about 132 us after the end of the ramp at slow, beyond the 100 us row, and the clock must run until `done`.
+The logic uses both clock edges, so the time from the release to the swap is the clock's high time and the strobe is as wide as its low time. The swap-to-strobe time of 3 us does not depend on the duty cycle. The logic bench checks every phase at 40, 50 and 60% duty.
+
+`error` is set when `rdy` has not come within 128 cycles of the reset release, when the bracket fails after the rerun, or when the final code is 0 or 31. The search still runs whenever `rdy` arrives. State encodings that the sequence never uses lead back to the wait for `rdy` with the reset values, so a calibration starts again. In the powerup bench, whose 10 us supply ramp ends at 11 us, `done` rises at 87.0 us at tt, 89.0 us at slow and 85.0 us at fast, and the output is within 0.1% of its final value 77.8, 79.5 and 75.9 us after the end of the ramp (CI run). A calibration with a rerun ends 52.5 us later, about 132 us after the end of the ramp at slow, beyond the 100 us row, and the clock must run until `done`.
 
 ## Electrical characteristics
 
