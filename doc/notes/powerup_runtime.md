@@ -34,3 +34,5 @@ Sixth round (CI runs of 2026-12-26 from clean clones). With the bracket, the log
 | 40 us of the drift calibration deck at tt with a clock falling over 499 ns (one set of edge breakpoints a cycle), with the logic pulse on the clock's corners, and with a 100 ns largest step | 75.6, 88.2 and 71.5 s of CPU against 78.5 s: more time points with the 1 fs corners, 9% less with the 100 ns step | no: the largest step changes the numerics that the stalls of doc/notes/calibration_stall.md depend on, for 9% |
 
 The second run (03:36 UTC) took 35 min 20 s and 227.4 min of CPU (README), against aims of 28 min and 185 min, which `signoff/pending` lists.
+
+Seventh round (signoff sim powerup at tt, 2026-12-26, both runs on the same machine at the same load, the landed deck against the 1 MHz clock with the swap and strobe on the falling edge). The run went from 22,508 to 15,266 time points (32% fewer) and from 6.53 to 5.37 minutes of CPU (18% less), with code 15 in both and a state difference of 0.2192 against 0.215 mV. The points left cost more each, since the cheap points of the steps that grow between edges went with the edges, and an edge still takes about 37 points in the 75 ns after it (the clock's corners and the logic's current pulse cut the step to tens of picoseconds). Per microsecond the run takes about 20 points once the clock stops (the 50 ns largest step), 110 while the logic idles and 200 in the search. The clock now stops after 92 us and the run after 105 us, against 95 and 115, because `done` comes 3 to 4 us sooner; the slow run ends at `done` 87.0 us with four rising edges left for the supply current.
