@@ -285,3 +285,30 @@ def step_density(freq, sigma, step):
     if not (sigma >= 0 and step > 0):
         raise MeasureError("the rms must not be negative and the step must be positive")
     return sigma * np.sqrt(2 * step) * np.abs(np.sinc(freq * step))
+
+
+def trip_point(steps, below):
+    """Input step at which a comparator's decision changes, and half the width of the bracket around it.
+
+    below[k] is true where the decision read steps[k] as below the trip point. The bracket runs from the
+    highest step read below to the lowest read above, so the order of the decisions does not matter.
+    """
+    steps = _finite("steps", steps)
+    below = np.asarray(below)
+    if below.shape != steps.shape or below.dtype != bool:
+        raise MeasureError("every step needs one decision, true or false")
+    if below.all() or not below.any():
+        side = "below" if below.all() else "above"
+        raise MeasureError(f"every step from {steps.min():.4g} to {steps.max():.4g} read {side} the trip point")
+    low, high = steps[below].max(), steps[~below].min()
+    if low >= high:
+        raise MeasureError(f"a step of {low:.4g} read below the trip point and {high:.4g} above it")
+    return float((low + high) / 2), float((high - low) / 2)
+
+
+def line_slope(x, y):
+    """Slope of the least-squares line through the points, which need two distinct x."""
+    x, y = _finite("x", x), _finite("y", y)
+    if x.shape != y.shape or np.unique(x).size < 2:
+        raise MeasureError("a line needs equal lengths and two distinct x")
+    return float(np.polyfit(x, y, 1)[0])
