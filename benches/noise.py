@@ -143,7 +143,7 @@ xfree dvdd 0 level level strobe qfree latch
 noise v(xlatch.p1, xlatch.p2) vdiff dec 20 1 100g
 setplot noise1
 wrdata latch.txt inoise_spectrum
-tran 1p 20n
+tran 10p 100n
 meas tran edge when v(strobe)={{dvdd/2}} rise=1
 meas tran leave when v(xfree.op)={{dvdd/10}} rise=1
 echo "latch_edge = $&edge"
@@ -252,7 +252,7 @@ def main():
     log = spice.run(folder, "latch", f"* latch noise\n{header}\n{netlist}\n{LATCH.format(level=level['level_out'])}")
     edge = figures(log, ("latch_edge", "latch_leave"))
     window = edge["latch_leave"] - edge["latch_edge"]
-    if not 0 < window < 10e-9:
+    if not 0 < window < 80e-9:
         raise MeasureError(f"the latch window of {window * 1e9:.3g} ns is not a decision")
     print(f"latch_window_ns = {window * 1e9:.3f}")
     freq, (latch,) = spectrum(folder / "latch.txt", 1)

@@ -7,18 +7,24 @@ xmclkn clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd
 xmclkp clkb clk dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * tail, on while clk is high
-xmtail tail clkb dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* about 6 uA at 1.2 V (L 2u table), so the input pair integrates in weak inversion
+xmtail tail clkb dvdd dvdd sg13_lv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * input pair, pmos because the preamp output sits between 0.40 and 0.51 V
-* gm/ID 10 at the start of evaluation, L 0.5u, 4 um^2 each for 1.6 mV sigma of pair offset
-xmin1 p1 inp tail dvdd sg13_lv_pmos w=8u l=0.5u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmin2 p2 inn tail dvdd sg13_lv_pmos w=8u l=0.5u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+* gm/ID about 23 at 3 uA each (L 1u table), 32 um^2 each for 0.55 mV sigma of pair offset
+* the high gm/ID gives a large difference on p1 and p2 before regeneration, so the cross-coupled
+* pairs and reset switches add less offset at the input
+xmin1 p1 inp tail dvdd sg13_lv_pmos w=32u l=1u ng=8 as=9.6p ad=9.6p ps=64.6u pd=64.6u
+xmin2 p2 inn tail dvdd sg13_lv_pmos w=32u l=1u ng=8 as=9.6p ad=9.6p ps=64.6u pd=64.6u
 
 * cross-coupled pair, on rises when inp > inn
-xmxp1 op on p1 dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmxp2 on op p2 dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmxn1 op on vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmxn2 on op vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* short devices, so the pmos pair decides before op and on reach the nmos threshold
+* with longer ones the nmos pair decided, and its mismatch reached the input nearly in full
+* 4 and 2 um wide for 3.0 and 7.6 mV sigma per device, which the input pair divides by 8 or more
+xmxp1 op on p1 dvdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmxp2 on op p2 dvdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmxn1 op on vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmxn2 on op vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * reset to ground while clk is low
 xmr1 op clkb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u

@@ -11,3 +11,7 @@ Kickback from the input pair is common mode only when `inp` and `inn` carry equa
 ## Metastable operating point
 
 The operating point leaves the SR latch at half supply (`q` and `qb` at 0.65 V), where it draws about 27 uA until the first strobe. Idle current is taken from a transient after a decision, and the preamp bench feeds the latch from its own supply.
+
+## Offset at the input
+
+The first sizes tripped at up to 5 mV at the latch's input, which the preamplifier's gain of about 40 at the strobe left at up to 165 uV at the chain's input. A weak tail now keeps the input pair in weak inversion, so the pair's gain before regeneration divides the offset of the short cross-coupled devices, and the pair itself is 32/1 um. The trip point spreads by 0.70 to 0.90 mV sigma over the corners. The measurement, the devices' shares and the sizes tried are in the note "Offset of the comparison chain".
