@@ -17,15 +17,15 @@ The step of each decision comes from a successive approximation inside the one t
 | `latch_trip_mv` | `out` minus `ref` at the strobe instant at the trip point, which is the latch's offset at its own input (mV) |
 | `resolve_ns` | slowest time from the strobe until `op` and `on` lie half of DVDD apart (ns) |
 
-The decisions need `reltol=1e-4`. With `reltol=3e-4` the nominal figure at fast moved to -33.6 uV against 18.0 uV with `reltol=1e-5` and 10 ns steps, and with `1e-3` every decision went one way. With `reltol=1e-4`, `abstol=1e-12`, `vntol=1e-6` and steps of up to 200 ns the nominal figure stayed inside the bracket of the tight run (21.7 against 22.0 uV at tt, 15.5 against 18.0 uV at fast, original latch, schematic). Each run takes about 4.5 s of CPU, of which about 2 s is loading the kit.
+The decisions need `reltol=1e-4`. With `reltol=3e-4` the nominal figure at fast moved to -33.6 uV against 18.0 uV with `reltol=1e-5` and 10 ns steps, and with `1e-3` every decision went one way. With `reltol=1e-4`, `abstol=1e-12`, `vntol=1e-6` and steps of up to 200 ns the nominal figure stayed inside the bracket of the tight run (21.7 against 22.0 uV at tt, 15.5 against 18.0 uV at fast, original latch, schematic). Each run takes about 3.6 s of CPU, of which about 2 s is loading the kit.
 
 ## Cause
 
 The original latch tripped at -4.6 to +3.5 mV at its own input over the ten seeds at tt (2.79 mV sigma) and at up to 5 mV at fast. Over the gain at the strobe the chain's offset was -78 to +165 uV at tt and -65 to +109 uV at slow, and at fast two seeds lay outside the search of plus or minus 200 uV.
 
-Hand runs of the nominal deck with a source in series with one gate gave each device's share of the trip point (schematic, the copies were not kept). With the original sizes the input pair came through one to one and the cross-coupled PMOS at 0.26 of its own offset at tt. The kit draws 2.2 mV um of threshold per lv PMOS and 3.9 mV um per lv NMOS, so the 8/0.5 um input devices gave 1.6 mV of pair offset and the 2/0.13 um cross-coupled PMOS another 1.6 mV at the input. The cross-coupled devices cannot simply be made larger. Longer ones let `op` and `on` rise to the NMOS threshold before the PMOS pair has decided, and the NMOS pair then passed its own offset through at 0.4 to 1.2 of its size. At fast the reset switches of `p1` and `p2` added a further 1.4 mV, because their turn-off moves with their threshold.
+Hand runs of the nominal deck with a source in series with one gate gave each device's share of the trip point (schematic, the copies were not kept). With the original sizes the input pair came through one to one and the cross-coupled PMOS at 0.26 of its own offset at tt. The kit draws 2.2 mV um of threshold per lv PMOS and 3.9 mV um per lv NMOS, so the 8/0.5 um input devices gave 1.6 mV of pair offset and the 2/0.13 um cross-coupled PMOS another 1.6 mV at the input. The cross-coupled devices cannot simply be made larger. Longer ones let `op` and `on` rise to the NMOS threshold before the PMOS pair has decided, and the NMOS pair then passed its own offset through at 0.4 to 1.2 of its size. With only the input pair enlarged (32/1 um) the fast corner was still poor, because the cross-coupled NMOS came through at 0.11 and the reset switches of `p1` and `p2` at 0.07, about 1.2 and 1.4 mV at the input.
 
-The fix raises the gain of the input pair before regeneration. A weak tail sets about 6 uA, so the input pair runs in weak inversion (gm/ID about 23), and the difference that it builds on `p1` and `p2` before the cross-coupled pairs take over is several times the old one. The cross-coupled pairs stay short, so the PMOS pair still decides. In the hand runs the cross-coupled PMOS then came through at 0.07 (tt) and 0.13 (fast), the NMOS at 0.02 and 0.07, and the reset switches no longer showed.
+The fix raises the gain of the input pair before regeneration. A weak tail sets about 6 uA, so the input pair runs in weak inversion (gm/ID about 23), and the difference that it builds on `p1` and `p2` before the cross-coupled pairs take over is several times the old one. The cross-coupled pairs stay short, so the PMOS pair still decides. In a hand run of the kept sizes at fast the cross-coupled PMOS and NMOS came through at 0.13 each and the reset switches of `op` and `on` at 0.04. The run with a source on the reset switch of `p1` stopped on a time step too small, so that share is not known for the kept sizes.
 
 | device | before | after |
 |---|---|---|
