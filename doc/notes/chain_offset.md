@@ -78,4 +78,4 @@ The noise bench's latch run stopped 10 ns after its strobe and rejected a window
 | slow | 92.79 (92.79) | 2.88 (7.30) | 85.7 (86.8) |
 | fast | 131.6 (132) | 5.93 (14.84) | 127.3 (129.7) |
 
-The powerup bench at tt (`signoff sim signoff/norcab.toml powerup --corner tt --samples 0`, extracted core) still ends on code 15 with the states 0.2192 mV apart, `error` low, calibration done and the output settled 77.76 us after the ramp, and 47.03 uA of supply current, as in the CI run. The mismatch runs of the powerup, drift and ripple benches were not repeated, so the row on the mean of the signed state difference has not seen the new latch.
+The powerup bench at tt (`signoff sim signoff/norcab.toml powerup --corner tt --samples 0`, extracted core) still ends on code 15 with the states 0.2192 mV apart, `error` low, calibration done and the output settled 77.76 us after the ramp, and 47.03 uA of supply current, as in the CI run. At slow and fast it ends on code 15 with 0.1727 and 0.2690 mV, settled 79.51 and 75.87 us after the ramp, against 0.1728 and 0.2692 mV in the CI run. The mismatch runs of the powerup, drift and ripple benches were not repeated, so the row on the mean of the signed state difference has not seen the new latch.
