@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work, and a second reading of the plan and the
 specification followed. Each failing case below was closed by a change to the plan or the
 circuit, or stays open and is listed in ``signoff/pending``. Severity is the reviewers'.
-Later findings from simulation of the first cut are added at the end of the table.
+Later findings from simulation of the first cut are added at the end of the table. Rows K1 to K5 come
+from a review of the move of the calibration clock to 1 MHz, made from the specification and the
+changed plan alone.
 
 .. list-table::
    :header-rows: 1
@@ -245,3 +247,63 @@ Later findings from simulation of the first cut are added at the end of the tabl
      - serious
      - The drift bench keeps its calibration transient. Starting it from the settled reference failed to converge (nodesets, ``.ic`` with and without ``uic``), so it powers the reference up on a 1 us ramp and ends when ``done`` rises (``doc/notes/powerup_runtime.md``).
      - drift bench at every corner with its seeds; CI wall and CPU time in the README (35 min 20 s and 227.4 min of CPU, against 28 and 185, listed in ``signoff/pending``).
+   * - 33
+     - The swap puts about 1.4 mV on ``vbg`` for 0.6 us, and the preamplifier still carries about -0.1 mV of it at the strobe. The signed state difference averaged -0.110 mV over the seeds at fast, and ten draws never run before averaged -0.090 mV with the worst 0.406 mV off.
+     - serious
+     - GLITCH_FIX
+     - GLITCH_RUN
+   * - 34
+     - The decision offset row measured the preamplifier alone on the nominal draw. The latch's own offset (2.7 mV sigma at tt and 3.8 mV at fast in a trial bench of ten seeds, about 0.1 mV sigma at the input over the gain at the strobe) was measured nowhere.
+     - serious
+     - A bench of the preamplifier and latch together in the decision's timing finds the step on ``vbg`` that the chain reads as zero by six decisions, for every seed. The latch's input pair went from 8/0.5 to 32/1 um with a weak 0.5/2 um tail, so the pair's gain before regeneration divides the offset of the cross-coupled devices; its trip point spreads by 0.70 to 0.90 mV sigma in place of 2.2 to 2.8 (``doc/notes/chain_offset.md``).
+     - ``chain_offset`` bench, ten seeds at every corner, row ``chain_offset`` at most 100 uV: CHAIN_RUN.
+   * - 35
+     - A disturbance that moves every decision alike passes the bracket: 12 mV of AVDD ripple at 400 kHz at fast ended 1.960 mV off with ``error`` low, and a tone between harmonics moves alternate decisions the other way.
+     - serious
+     - Not built yet: the model's yield with a tone swept over frequency and phase, and the tolerated ripple in the datasheet, come with the noise and ripple yield.
+     - ``signoff/pending`` (``review_35``); the ripple bench plays 2 mV at the most sensitive harmonic meanwhile.
+   * - 36
+     - A bracket taken in the reverse order fails good parts (its threshold sits at +b where the search's sits at -b) and passes a rerun that sees the opposite phase of a tone.
+     - serious
+     - Struck; the forward bracket with one LSB of slack stays.
+     - logic bench (the bracket, the rerun and ``error``); the sweep with a fixed chain bias comes with row 35.
+   * - 37
+     - A yield with independent noise of 130 uV gives no part above 1 mV, while ``make noisy_seeds`` had seed 3 end two codes off past the bracket and seed 8 rerun in eleven runs, so either the noise sources are too large or the noise is correlated between decisions.
+     - serious
+     - Not built yet: settled with the noise and ripple yield.
+     - ``signoff/pending`` (``review_37``).
+   * - 38
+     - The 66 calibration transients and the ripple bench took 192 of the CI's 228 minutes of CPU, and the clock's edges set about 13,300 of the 22,500 time points of the tt powerup run.
+     - serious
+     - A 1 MHz clock with the auto-zero released on a rising edge, the swap and the strobe on falling edges, and ``cmp`` taken straight into the next code at the rising edge that ends the strobe, so a decision takes 7 us and every phase keeps its time. The powerup run at tt went from 22,508 to 15,266 time points and from 6.53 to 5.37 minutes of CPU (``doc/notes/powerup_runtime.md``).
+     - CI_RUN
+   * - 39
+     - Under d_cosim the reset reaches the logic only at a clock edge while ``rst_n`` is low, so a bench clock that starts at the reset release never applies it.
+     - minor
+     - Every bench's clock starts at 0, at least one cycle before ``rst_n`` is released (``benches/clock.inc``; the command benches release ``rst_n`` at 1.03 to 1.2 us).
+     - powerup and drift benches at every corner; logic reset test (``unknown_outputs`` 0).
+   * - K1
+     - The clock's duty cycle had no range, though the release-to-swap time is the high time and the strobe width the low time.
+     - minor
+     - The datasheet gives 40 to 60%. The logic needs about 26 ns of low time and 1 ns of high time; the swap-to-strobe time of 3 us does not depend on the duty.
+     - logic bench at 40, 50 and 60% duty, every phase checked at each decision (failures 0).
+   * - K2
+     - The CPU saving assumed that the clock's edges set the time points; with a largest step of 10 ns the floor would take half of them.
+     - minor
+     - The decks keep a 50 ns largest step, so the floor is 20 points per microsecond against about 110 while the clock runs.
+     - powerup at tt, time points and CPU before and after (row 38).
+   * - K3
+     - A rerun takes ``rdy`` to ``done`` to about 120 us, beyond the 100 us row.
+     - minor
+     - Stated in the datasheet; the row holds for a calibration without a rerun.
+     - logic bench: ``rdy_to_done_rerun_us`` 119.15.
+   * - K4
+     - A bracket side outside 0 to 31 would wrap in 5-bit arithmetic.
+     - minor
+     - Already skipped in the logic; the bench's balance points now reach codes 0, 1, 30 and 31.
+     - logic bench, balance points from 0.125 to 31.875.
+   * - K5
+     - The swap back to A and the next trial code now come at the same edge, so state A settles 3.0 us before the release in place of 3.5 us.
+     - minor
+     - None needed: state B settles for the same 3 us before the strobe.
+     - powerup at every corner: ``msb_drift`` and the state difference after calibration.
