@@ -1,6 +1,6 @@
 # NORCAB
 
-NORCAB is a self-calibrating Brokaw bandgap reference for the 12-bit ADC of a microcontroller on IHP SG13G2. It runs from AVDD of 3.0 to 3.6 V, takes a 1.2 V DVDD and a 2 MHz clock from the system, and works from -40 to 105 C. At power-up it reads its own core in both states of a swapped PMOS mirror and trims the mirror with a 5-bit current DAC until the two states agree, which removes the mirror mismatch that a one-temperature trim hides. The output drives 10 pF, standing for the ADC's reference buffer.
+NORCAB is a self-calibrating Brokaw bandgap reference for the 12-bit ADC of a microcontroller on IHP SG13G2. It runs from AVDD of 3.0 to 3.6 V, takes a 1.2 V DVDD and a 1 MHz clock from the system, and works from -40 to 105 C. At power-up it reads its own core in both states of a swapped PMOS mirror and trims the mirror with a 5-bit current DAC until the two states agree, which removes the mirror mismatch that a one-temperature trim hides. The output drives 10 pF, standing for the ADC's reference buffer.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is the reference manual: pins, calibration sequence, electrical characteristics over the corners and the seeds, supply current, the Verilog-A model and its limits, and the main curves.
 
@@ -171,15 +171,15 @@ Each fault is a patch that signoff applies to a copy of the project. All four we
 | avdd | supply | 3.0 to 3.6 V | reference, DAC, bias, driver, level shifters |
 | dvdd | supply | 1.08 to 1.32 V | preamplifier, latch, detector, logic |
 | vss | ground | | common ground |
-| clk | input | dvdd | 2 MHz calibration clock |
+| clk | input | dvdd | 1 MHz calibration clock, duty cycle 40 to 60% |
 | rst_n | input | dvdd | active-low reset of the calibration logic |
 | vbg | output | avdd | reference output, 10 pF load |
 | done | output | dvdd | calibration finished, code held |
-| error | output | dvdd | no `rdy` within 256 cycles, the bracket after the search failed twice, or a final code of 0 or 31 |
+| error | output | dvdd | no `rdy` within 128 cycles, the bracket after the search failed twice, or a final code of 0 or 31 |
 
 `rst_n` must stay low until AVDD has reached 3.0 V. A release during a slow supply ramp can run the search on a core without headroom and keep a wrong code: in the 1 ms ramp with `rst_n` released at 1 us (`make long`, tt, schematic, `runs/long.log`) the search ran with AVDD near 1.8 V and ended at code 0 with `error` high, while the same ramp with `rst_n` released at 3.0 V ended at code 15 with 0.193 mV between the states.
 
-The calibration waits for `rdy` (vbg above 0.73 to 0.85 V), then 20 cycles, then searches the five bits MSB first. Each bit is tried with the preamplifier in auto-zero in state A, then the mirror swaps to state B and the latch decides. Two more decisions then bracket the final code with one LSB of slack (the code minus one must read low and the code plus two high); a failed bracket runs the search once more, and a second one sets `error`. After the bracket the half unit is switched on, the final code is held 6 cycles in A, 6 in B and 6 in A again (the check phase the powerup bench reads), and `done` rises 72.5 us after `rdy`, or 125 us with a rerun (phase table in the datasheet). In the powerup bench, whose 10 us supply ramp ends at 11 us, `done` rises at 87.0 us at tt, 89.0 us at slow and 85.0 us at fast (CI run).
+The calibration waits for `rdy` (vbg above 0.73 to 0.85 V), then 10 cycles, then searches the five bits MSB first. Each bit takes 7 cycles: the trial code in state A with the preamplifier in auto-zero, the release at a rising edge, the swap to state B at the falling edge half a cycle later and the strobe at the falling edge 3.5 us after the release. `cmp` is taken at the rising edge that ends the strobe. Two more decisions then bracket the final code with one LSB of slack (the code minus one must read low and the code plus two high); a failed bracket runs the search once more, and a second one sets `error`. After the bracket the half unit is switched on, the final code is held 3 cycles in A, 3 in B and 3 in A again (the check phase the powerup bench reads), and `done` rises 70 us after `rdy`, or 119 us with a rerun (phase table in the datasheet). DONE_TIMES
 
 The kit's HBT and resistor mismatch gives `vbg` a spread of about 5 mV sigma at 27 C, mostly PTAT, which the mirror swap does not see. Q2 has 16 unit npn13G2 instances and Q1 has 128, and R1 and R2 are strings of 12 and 45 rsil units, each its own instance, so that this tilt stays near 3 mV per sigma over the temperature range (doc/notes/hbt_array.md). The row `drift_mismatch` holds the drift of ten seeds at every corner.
 
