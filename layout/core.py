@@ -16,6 +16,7 @@ DEVICES = {
     "xsb1": ("pmos", "g", "gsw", "pb", 9, 0.5, 1, 1),
     "xsa2": ("pmos", "g", "gswb", "pa", 9, 0.5, 1, 1),
     "xsb2": ("pmos", "x", "gswb", "pb", 9, 0.5, 1, 1),
+    "xdummy": ("pmos", "x", "gsw", "x", 5, 0.5, 1, 1),
     "xisw": ("nmos", "nsw", "swap", "vss", 0.5, 0.45, 1, 1),
     "xipsw": ("pmos", "nsw", "swap", "avdd", 1, 0.45, 1, 1),
     "xdsw": ("nmos", "gsw", "nsw", "vss", 0.3, 3, 1, 1),
@@ -39,7 +40,7 @@ DEVICES = {
 # rows, left to right; name/k is piece k of a split device
 NMOS_ROW = ["xmn1", "xmn2", "xmclamp", "xmsen", "xisw", "xdsw", "xiswb", "xdswb", "xminj", "xming", "xmpd"]
 PMOS_ROW = ["xma/0", "xmb/0", "xmb/1", "xma/1", "xmca/0", "xmcb/0", "xmcb/1", "xmca/1",
-            "xsa1", "xsb1", "xsa2", "xsb2", "xipsw", "xdpsw", "xipswb", "xdpswb",
+            "xsa1", "xsb1", "xsa2", "xsb2", "xdummy", "xipsw", "xdpsw", "xipswb", "xdpswb",
             "xmxup", "xmd1", "xmd2", "xmhi", "xmpu"]
 ROW_GAP = 2.0
 

@@ -285,3 +285,29 @@ def step_density(freq, sigma, step):
     if not (sigma >= 0 and step > 0):
         raise MeasureError("the rms must not be negative and the step must be positive")
     return sigma * np.sqrt(2 * step) * np.abs(np.sinc(freq * step))
+
+
+def swap_residue(swapped, held, swap, strobe, settled):
+    """Glitch of the swapped run against the held one, as {name: value} in volts and volt-seconds.
+
+    Each run is (time, vbg, out minus ref). The settled step is the mean of vbg(swapped) - vbg(held)
+    over the window settled (start, stop); the glitch is what is left above that step from the swap
+    to the strobe, and the residue is the swapped run's out - ref at the strobe less the held run's.
+    """
+    (time_s, vbg_s, diff_s), (time_h, vbg_h, diff_h) = swapped, held
+    start, stop = settled
+    if not swap < strobe <= start < stop:
+        raise MeasureError("the swap, strobe and settled window are out of order")
+    step = average(time_s, vbg_s, start, stop) - average(time_h, vbg_h, start, stop)
+    grid = np.linspace(swap, strobe, 3001)
+    held_vbg = np.interp(grid, _finite("time", time_h), _finite("vbg", vbg_h))
+    excess = np.interp(grid, _finite("time", time_s), _finite("vbg", vbg_s)) - held_vbg - step
+    residue = np.interp(strobe, time_s, _finite("difference", diff_s)) - np.interp(strobe, time_h, diff_h)
+    settled_residue = average(time_s, diff_s, start, stop) - average(time_h, diff_h, start, stop)
+    return {
+        "step": step,
+        "peak": float(excess[np.argmax(np.abs(excess))]),
+        "area": float(np.trapezoid(excess, grid)),
+        "residue": float(residue),
+        "settled_residue": float(settled_residue),
+    }

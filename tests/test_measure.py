@@ -5,7 +5,7 @@ import pytest
 
 from norcab.measure import (MeasureError, average, box_drift_ppm, dac_linearity, decision_noise, double_injection, half_step,
                             phase_margin, saturation_margin, settling_time, step_pole, switch_drop, whole_cycles, worst)
-from norcab.measure import kt_over_c, quadrature, sampled_noise, step_density, window_noise, without_parts
+from norcab.measure import kt_over_c, quadrature, sampled_noise, step_density, swap_residue, window_noise, without_parts
 from norcab.waves import edges, read_table
 
 
@@ -331,3 +331,40 @@ def test_step_density_holds_the_whole_variance():
     for args in ((freq, -1e-6, step), (freq, sigma, 0.0), (np.array([np.nan]), sigma, step)):
         with pytest.raises(MeasureError):
             step_density(*args)
+
+
+def glitch_runs(step=-0.2e-3, pulses=((1e-3, 40.6e-6, 41.0e-6),)):
+    time = np.linspace(0, 52e-6, 5201)
+    vbg_held = np.full_like(time, 1.07)
+    vbg = vbg_held + np.where(time >= 40.5e-6, step, 0.0)
+    for height, start, stop in pulses:
+        vbg = vbg + np.where((time >= start) & (time < stop), height, 0.0)
+    diff = np.where(time >= 40.5e-6, 3e-3, 0.0)
+    return (time, vbg, diff), (time, vbg_held, np.full_like(time, 0.5e-3))
+
+
+def test_swap_residue_of_a_known_pulse():
+    found = swap_residue(*glitch_runs(), 40.5e-6, 43.5e-6, (49e-6, 52e-6))
+    assert found["step"] == pytest.approx(-0.2e-3, rel=1e-9)
+    assert found["peak"] == pytest.approx(1e-3, rel=1e-6)
+    # 1 mV for 0.4 us, within one grid step at each edge
+    assert found["area"] == pytest.approx(0.4e-9, rel=0.01)
+    assert found["residue"] == pytest.approx(2.5e-3)
+    assert found["settled_residue"] == pytest.approx(2.5e-3)
+
+
+def test_swap_residue_takes_the_larger_excursion_in_either_order():
+    up_first = ((1e-3, 40.6e-6, 40.8e-6), (-2e-3, 41.0e-6, 41.2e-6))
+    down_first = ((-1e-3, 40.6e-6, 40.8e-6), (2e-3, 41.0e-6, 41.2e-6))
+    assert swap_residue(*glitch_runs(pulses=up_first), 40.5e-6, 43.5e-6, (49e-6, 52e-6))["peak"] == pytest.approx(-2e-3)
+    assert swap_residue(*glitch_runs(pulses=down_first), 40.5e-6, 43.5e-6, (49e-6, 52e-6))["peak"] == pytest.approx(2e-3)
+
+
+def test_swap_residue_rejects_garbled_runs():
+    swapped, held = glitch_runs()
+    broken = (swapped[0], swapped[1].copy(), swapped[2])
+    broken[1][4100] = np.nan
+    with pytest.raises(MeasureError):
+        swap_residue(broken, held, 40.5e-6, 43.5e-6, (49e-6, 52e-6))
+    with pytest.raises(MeasureError):
+        swap_residue(swapped, held, 43.5e-6, 40.5e-6, (49e-6, 52e-6))
