@@ -236,9 +236,9 @@ xsb1 g gsw pb avdd sg13_hv_pmos w=9u l=0.5u as=1.35p ad=1.35p ps=18.6u pd=18.6u
 xsa2 g gswb pa avdd sg13_hv_pmos w=9u l=0.5u as=1.35p ad=1.35p ps=18.6u pd=18.6u
 xsb2 x gswb pb avdd sg13_hv_pmos w=9u l=0.5u as=1.35p ad=1.35p ps=18.6u pd=18.6u
 
-* dummy on x that turns off with xsa1 at the swap to state b. the switches leave x short of
-* about 20 fC there, which pulled vbg up for 0.6 us and biased the decision (doc/notes/swap_glitch.md).
-* 5u nulls the residue at the strobe at tt and fast; l as the switches so the charge tracks them
+* dummy on x, off with xsa1 at the swap to state b. the switches leave x about 20 fC short
+* there, which lifted vbg for 0.6 us into the decision. 5u nulls the residue at the strobe,
+* and l as the switches keeps its charge in step with theirs over the corners
 xdummy x gsw x avdd sg13_hv_pmos w=5u l=0.5u as=0.75p ad=0.75p ps=10.6u pd=10.6u
 
 * break before make: the level shifter falls faster than it rises, which turned all four

@@ -27,7 +27,7 @@ vhalfb halfb 0 0
 vpre pre_en 0 pwl(0 0 1u 0 11u {vdd})
 vpreb pre_enb 0 0
 
-* one decision: auto-zero in state a, release at 40 us, swap 0.5 us later, strobe instant 3.5 us after the release
+* one decision in the present sequence, released at 40 us, swapped 0.5 us later, strobe instant at 43.5 us
 vaz az_s 0 pwl(0 {dvdd} 40u {dvdd} 40.001u 0)
 raz az_s az_in 1k
 vswap swap_s 0 pwl(0 0 40.5u 0 40.501u {swapped*dvdd})
