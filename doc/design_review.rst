@@ -250,7 +250,7 @@ changed plan alone.
    * - 33
      - The swap puts about 1.4 mV on ``vbg`` for 0.6 us, and the preamplifier still carries about -0.1 mV of it at the strobe. The signed state difference averaged -0.110 mV over the seeds at fast, and ten draws never run before averaged -0.090 mV with the worst 0.406 mV off.
      - serious
-     - GLITCH_FIX
+     - Each swap to state B left ``x`` about 20 fC short, which a proxy bench of one decision located. A 5/0.5 um PMOS dummy on ```x```, gated by the switch driver ``gsw``, returns that charge and nulls the error at the strobe (141, 117 and 151 uV before at tt, slow and fast). The tt mean is the rounding of ten draws, whose spread for one set of ten is about 0.04 mV, so the 0.05 mV aim is missed there after three recorded attempts (``doc/notes/swap_glitch.md``, ``doc/records/residual_mean_1.md`` to ``_3.md``).
      - GLITCH_RUN
    * - 34
      - The decision offset row measured the preamplifier alone on the nominal draw. The latch's own offset (2.7 mV sigma at tt and 3.8 mV at fast in a trial bench of ten seeds, about 0.1 mV sigma at the input over the gain at the strobe) was measured nowhere.

@@ -1,5 +1,5 @@
 CROSSINGS := ss_cold_high ff_hot_low ss_cold_low_bcs ff_hot_high_wcs
-CROSSING_BENCHES := startup loop preamp_az noise psrr powerup latch level_up trim_dac vbg_detect
+CROSSING_BENCHES := startup loop preamp_az chain_offset noise psrr powerup latch level_up trim_dac vbg_detect
 
 .PHONY: crossings
 

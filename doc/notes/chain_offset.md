@@ -4,7 +4,7 @@ A decision reads `vbg` through the auto-zeroed preamplifier and the latch. The l
 
 ## Bench
 
-`benches/chain_offset.sp` runs the preamplifier, the latch and the `az` level_up in the timing of the logic. The auto-zero is released at 6 us and every 7 us after that, `vbg` steps 0.5 us after the release (the swap), the strobe follows 3.5 us after the release for 0.5 us, and the auto-zero closes again for 3 us, which is the logic's 6 cycles at 2 MHz. The latch runs from the same DVDD as the preamplifier.
+`benches/chain_offset.sp` runs the preamplifier, the latch and the `az` level_up in the timing of the logic. The auto-zero is released at 6 us and every 7 us after that, `vbg` steps 0.5 us after the release (the swap), the strobe follows 3.5 us after the release for 0.5 us, and the auto-zero closes again for 3 us, as in the logic's sequence. The latch runs from the same DVDD as the preamplifier.
 
 The step of each decision comes from a successive approximation inside the one transient. After each strobe a behavioural current moves the node `acc`, which sets the step, by 100 uV for the first decision and half as far for each later one, upwards when `cmp` was high. Six decisions cover plus or minus 200 uV and leave a bracket of plus or minus 3.1 uV. `benches/chain_offset_post.py` takes the highest step that the latch read as below its trip point and the lowest read as above it, and prints the middle of that bracket. A trip point outside the search, two decisions that contradict each other, or a latch that has not resolved 400 ns after the strobe fails the run.
 
