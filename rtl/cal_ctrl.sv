@@ -23,7 +23,8 @@ module cal_ctrl #(
 
     // phases of one decision, search bit or bracket side
     // az is released at a rising edge, and swap and strobe rise at the falling edge half a cycle
-    // into the release and strobe cycles.
+    // into the release and strobe cycles. The trial code and the half unit follow half a cycle
+    // after the rising edge that returns the mirror to A.
     localparam int RELEASE_START = AZ_CYCLES;
     localparam int STROBE_PHASE = RELEASE_START + SETTLE_CYCLES;
 
@@ -60,6 +61,8 @@ module cal_ctrl #(
     logic rdy_meta, rdy_sync;
     logic swap_window, swap_late, check_b;
     logic strobe_window, strobe_late;
+    logic [4:0] trim_early;
+    logic half_early;
 
     // rdy synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -211,8 +214,8 @@ module cal_ctrl #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            trim <= 5'b10000;
-            half <= 1'b0;
+            trim_early <= 5'b10000;
+            half_early <= 1'b0;
             az <= 1'b1;
             swap_window <= 1'b0;
             strobe_window <= 1'b0;
@@ -222,10 +225,10 @@ module cal_ctrl #(
         end else begin
             // bracket trials
             if (state_next == BRACKET)
-                trim <= upper_next ? code_next + 5'd2 : code_next - 5'd1;
+                trim_early <= upper_next ? code_next + 5'd2 : code_next - 5'd1;
             else
-                trim <= code_next;
-            half <= state_next == CHECK || state_next == FINISHED;
+                trim_early <= code_next;
+            half_early <= state_next == CHECK || state_next == FINISHED;
             az <= !(deciding_next && count_next >= COUNT_BITS'(RELEASE_START));
             swap_window <= deciding_next && count_next >= COUNT_BITS'(RELEASE_START);
             strobe_window <= deciding_next && count_next == COUNT_BITS'(STROBE_PHASE);
@@ -236,14 +239,20 @@ module cal_ctrl #(
         end
     end
 
-    // half-cycle copies of the windows
+    // half-cycle copies of the windows, and the code
+    // A new code at the same edge as the swap back to A, the auto-zero and the strobe stopped
+    // calibration runs at ss and 27 C in an hbt of the core, so the code comes half a cycle later.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             swap_late <= 1'b0;
             strobe_late <= 1'b0;
+            trim <= 5'b10000;
+            half <= 1'b0;
         end else begin
             swap_late <= swap_window;
             strobe_late <= strobe_window;
+            trim <= trim_early;
+            half <= half_early;
         end
     end
 

@@ -229,14 +229,19 @@ module cal_ctrl_tb #(
         return search_code(mismatch_lsb, -1);
     endfunction
 
+    // code on the outputs until the falling edge after the next rising edge
+    logic [4:0] shown_code = 5'd16;
+
     // one decision, a search bit or a bracket side, over the next BIT cycles
-    // The auto-zero is released at cycle 3, state B starts in its second half and the strobe
-    // in the second half of cycle 6. seen is cmp at the end of the strobe, where the next
-    // rising edge takes it.
+    // The trial code comes in the second half of cycle 0, the auto-zero is released at cycle 3,
+    // state B starts in its second half and the strobe in the second half of cycle 6. seen is
+    // cmp at the end of the strobe, where the next rising edge takes it.
     task automatic decision(input string name, input logic [4:0] trial, output logic seen);
         for (int phase = 0; phase < BIT; phase++) begin
             high_half();
-            if (phase < 3)
+            if (phase == 0)
+                expect_outputs({name, " auto-zero, code not yet applied"}, shown_code, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
+            else if (phase < 3)
                 expect_outputs({name, " auto-zero"}, trial, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
             else if (phase == 3)
                 expect_outputs({name, " release"}, trial, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0);
@@ -251,6 +256,7 @@ module cal_ctrl_tb #(
                 expect_outputs({name, " strobe"}, trial, 1'b0, 1'b1, 1'b0, 1'b1, 1'b1, 1'b0);
         end
         seen = cmp;
+        shown_code = trial;
     endtask
 
     // first rising edge after a time
@@ -288,6 +294,7 @@ module cal_ctrl_tb #(
         realtime expected_done;
 
         // wait after rdy
+        shown_code = 5'd16;
         expect_outputs({name, ", tail"}, 5'd16, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
         for (n = 1; n < TAIL; n++)
             expect_cycle({name, ", tail"}, 5'd16, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
@@ -338,8 +345,14 @@ module cal_ctrl_tb #(
         vbg_b = 0.0;
         residual = 0.0;
         for (n = 0; n < 3 * CHECK; n++) begin
-            expect_cycle({name, ", check"}, decided, 1'b1, (n >= CHECK && n < 2 * CHECK),
-                         1'b1, 1'b0, 1'b1, 1'b0);
+            if (n == 0) begin
+                high_half();
+                expect_outputs({name, ", check, code not yet applied"}, shown_code, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
+                low_half();
+                expect_outputs({name, ", check"}, decided, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
+            end else
+                expect_cycle({name, ", check"}, decided, 1'b1, (n >= CHECK && n < 2 * CHECK),
+                             1'b1, 1'b0, 1'b1, 1'b0);
             check_states[n] = swap;
             if (error !== (error_before || !passed))
                 fail($sformatf("%s, check: error %b, expected %b", name, error, error_before || !passed));
