@@ -305,5 +305,5 @@ changed plan alone.
    * - K5
      - The swap back to A and the next trial code now come at the same edge, so state A settles 3.0 us before the release in place of 3.5 us.
      - minor
-     - None needed: state B settles for the same 3 us before the strobe.
-     - powerup at every corner: ``msb_drift`` and the state difference after calibration.
+     - None was planned. The simultaneous edge then stopped drift calibrations at slow in an HBT of the core (``doc/notes/calibration_stall.md``), so the code and the half unit now come from falling-edge copies half a cycle after the swap back, as in the 2 MHz logic, and a new code settles 2.5 us before the release.
+     - drift and powerup at every corner with their seeds; logic bench (the code checked in both halves of every cycle).

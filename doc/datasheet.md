@@ -21,7 +21,7 @@ The core has two HBT groups, Q1 with eight times the emitter area of Q2, whose b
 
 ## Calibration
 
-After `rst_n` is released, the logic waits for `rdy` from the threshold detector (`vbg` above 0.73 to 0.85 V over the corners), then 10 cycles for the start-up tail. Each bit is then tried MSB first: the trial code is set in state A with the preamplifier in unity-gain auto-zero, auto-zero is released at a rising clock edge, the mirror swaps to state B at the falling edge half a cycle later, and the latch is strobed at the falling edge 3.5 us after the release. The strobe ends at the next rising edge, where `cmp` is taken, the mirror returns to A and the next trial code is set. The latch output `cmp` is 1 when vbg(B) < vbg(A), which means the code is too low, and the bit is then kept.
+After `rst_n` is released, the logic waits for `rdy` from the threshold detector (`vbg` above 0.73 to 0.85 V over the corners), then 10 cycles for the start-up tail. Each bit is then tried MSB first: the trial code is set in state A with the preamplifier in unity-gain auto-zero, auto-zero is released at a rising clock edge, the mirror swaps to state B at the falling edge half a cycle later, and the latch is strobed at the falling edge 3.5 us after the release. The strobe ends at the next rising edge, where `cmp` is taken, the mirror returns to A and the auto-zero closes, and the next trial code follows at the falling edge, 2.5 us before the next release. The latch output `cmp` is 1 when vbg(B) < vbg(A), which means the code is too low, and the bit is then kept.
 
 After the fifth bit, two more decisions bracket the final code c with one LSB of slack: at c - 1 the core must read too low and at c + 2 too high. A side outside 0 to 31 is skipped. A search that ended within one LSB of the balance passes, and one that ended two or more LSB off fails. On a failed bracket the search runs once more from the MSB, and a second failed bracket sets `error`. The half unit is then switched on, so the residual is within half an LSB, and the final code is held 3 cycles in A, 3 in B and 3 in A again. The preamplifier is then disabled and `done` rises, also when `error` is set.
 
@@ -29,7 +29,7 @@ After the fifth bit, two more decisions bracket the final code c with one LSB of
 |---|---|---|
 | `rdy` synchroniser | 2 | 2 us |
 | wait after `rdy` | 10 | 10 us |
-| trial code, state A, auto-zero | 3 | 3 us |
+| state A and auto-zero, then the trial code at the falling edge | 3 | 3 us |
 | auto-zero released, state A (clock high time) | 0.5 | 0.5 us |
 | state B, settling | 3 | 3 us |
 | strobe (clock low time), then `cmp` taken | 0.5 | 0.5 us |
