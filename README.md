@@ -179,7 +179,7 @@ Each fault is a patch that signoff applies to a copy of the project. All four we
 
 `rst_n` must stay low until AVDD has reached 3.0 V. A release during a slow supply ramp can run the search on a core without headroom and keep a wrong code: in the 1 ms ramp with `rst_n` released at 1 us (`make long`, tt, schematic, `runs/long.log`) the search ran with AVDD near 1.8 V and ended at code 0 with `error` high, while the same ramp with `rst_n` released at 3.0 V ended at code 15 with 0.193 mV between the states.
 
-The calibration waits for `rdy` (vbg above 0.73 to 0.85 V), then 10 cycles, then searches the five bits MSB first. Each bit takes 7 cycles: the trial code in state A with the preamplifier in auto-zero, the release at a rising edge, the swap to state B at the falling edge half a cycle later and the strobe at the falling edge 3.5 us after the release. `cmp` is taken at the rising edge that ends the strobe. Two more decisions then bracket the final code with one LSB of slack (the code minus one must read low and the code plus two high); a failed bracket runs the search once more, and a second one sets `error`. After the bracket the half unit is switched on, the final code is held 3 cycles in A, 3 in B and 3 in A again (the check phase the powerup bench reads), and `done` rises 70 us after `rdy`, or 119 us with a rerun (phase table in the datasheet). DONE_TIMES
+The calibration waits for `rdy` (vbg above 0.73 to 0.85 V), then 10 cycles, then searches the five bits MSB first. Each bit takes 7 cycles: state A with the preamplifier in auto-zero and the trial code from the falling edge of the first cycle, the release at a rising edge, the swap to state B at the falling edge half a cycle later and the strobe at the falling edge 3.5 us after the release. `cmp` is taken at the rising edge that ends the strobe. Two more decisions then bracket the final code with one LSB of slack (the code minus one must read low and the code plus two high); a failed bracket runs the search once more, and a second one sets `error`. After the bracket the half unit is switched on, the final code is held 3 cycles in A, 3 in B and 3 in A again (the check phase the powerup bench reads), and `done` rises 70 us after `rdy`, or 119 us with a rerun (phase table in the datasheet). DONE_TIMES
 
 The kit's HBT and resistor mismatch gives `vbg` a spread of about 5 mV sigma at 27 C, mostly PTAT, which the mirror swap does not see. Q2 has 16 unit npn13G2 instances and Q1 has 128, and R1 and R2 are strings of 12 and 45 rsil units, each its own instance, so that this tilt stays near 3 mV per sigma over the temperature range (doc/notes/hbt_array.md). The row `drift_mismatch` holds the drift of ten seeds at every corner.
 
