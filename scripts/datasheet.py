@@ -123,17 +123,20 @@ def main():
     if len(sys.argv) != 3:
         sys.exit("usage: datasheet.py SPEC_FOLDER LABEL")
     spec, label = Path(sys.argv[1]), sys.argv[2]
-    sheet = ROOT / "doc/datasheet.md"
-    text = sheet.read_text()
-    if text.count(START) != 1 or text.count(END) != 1:
-        sys.exit(f"{sheet} needs one pair of markers")
     try:
-        body = tables(spec, label)
+        write_section(START, END, tables(spec, label))
     except (DatasheetError, OSError) as error:
         sys.exit(f"datasheet: {error}")
-    head, rest = text.split(START)
-    _, tail = rest.split(END)
-    sheet.write_text(f"{head}{START}\n\n{body}\n\n{END}{tail}")
+
+
+def write_section(start, end, body, sheet=ROOT / "doc/datasheet.md"):
+    """Replace what stands between the start and end markers of the datasheet by body."""
+    text = sheet.read_text()
+    if text.count(start) != 1 or text.count(end) != 1:
+        raise DatasheetError(f"{sheet} needs one pair of markers {start} and {end}")
+    head, rest = text.split(start)
+    _, tail = rest.split(end)
+    sheet.write_text(f"{head}{start}\n\n{body}\n\n{end}{tail}")
 
 
 if __name__ == "__main__":
