@@ -73,9 +73,9 @@ Rows of the project's own, from the design review:
 
 `decision_noise` is missed at every corner and stands as out of reach after three recorded attempts (doc/records/decision_noise_1.md to decision_noise_3.md), listed in `signoff/pending`. Its estimate is the sum in quadrature of the reference's output noise, kT/C on the hold, input and ref capacitors, the preamplifier's sampled noise and the latch's noise, and the preamplifier's sampled noise and kT/C are the largest terms (doc/notes/decision_noise.md).
 
-The 1 ms supply ramp with DVDD first is too long for CI. `make long` ran it at tt on the schematic (`runs/long.log`, 2026-12-26, present sources): with `rst_n` released at AVDD = 3.0 V the code is 15 and the states differ by 0.221 mV, and with `rst_n` released at 1 us the search ends at code 0 with `error` high.
+The 1 ms supply ramp with DVDD first is too long for CI. `make long` ran it at tt on the schematic (`runs/long.log`, 2026-12-26, on the 2 MHz logic and the latch before this release; not run again on the present sources): with `rst_n` released at AVDD = 3.0 V the code is 15 and the states differ by 0.221 mV, and with `rst_n` released at 1 us the search ends at code 0 with `error` high.
 
-`make noisy_seeds` ran the powerup bench at fast with seeded noise sources of the decision-noise terms on `inv` and `ninv` (`runs/noisy_seeds.log`, 2026-12-26). Ten of the eleven runs ended with `error` low and states 0.032 to 0.968 mV apart, within the 1 mV row, against 0.052 to 0.553 mV without the noise sources (CI run). Seven runs ended on their noiseless code, two one code away, and seed 3 two codes away (code 13 against 11, 0.968 mV against 0.126 mV) with its bracket passed, which one LSB of slack should not let through without noise in the bracket's own decisions. Seed 8 failed its bracket and started the rerun, which the deck's clock, stopped after 95 us, could not finish, so the bench recorded no figures for it. The noise also reaches the averages that the post reads, so the state difference before the search reads 0.05 mV in place of 0.006 mV for the nominal run.
+`make noisy_seeds` ran the powerup bench at fast with seeded noise sources of the decision-noise terms on `inv` and `ninv` (`runs/noisy_seeds.log`, 2026-12-26, on the 2 MHz logic and the latch before this release; not run again on the present sources). Ten of the eleven runs ended with `error` low and states 0.032 to 0.968 mV apart, within the 1 mV row, against 0.052 to 0.553 mV without the noise sources (CI run). Seven runs ended on their noiseless code, two one code away, and seed 3 two codes away (code 13 against 11, 0.968 mV against 0.126 mV) with its bracket passed, which one LSB of slack should not let through without noise in the bracket's own decisions. Seed 8 failed its bracket and started the rerun, which the deck's clock, stopped after 95 us, could not finish, so the bench recorded no figures for it. The noise also reaches the averages that the post reads, so the state difference before the search reads 0.05 mV in place of 0.006 mV for the nominal run.
 
 ### Mismatch seeds
 

@@ -96,7 +96,7 @@ Figures of the CI run of 2026-12-26 from a clean clone (.ci/run, started 03:36 U
 
 <!-- end of characteristics -->
 
-The noise in one decision (`decision_noise`) is an estimate from `.noise` and kT/C, referred to the preamplifier's input, and the sum in quadrature of its terms: the reference's output noise weighted by the difference of two samples 3.5 us apart and by the preamplifier's pole (measured from its step response at each corner), kT/C on the hold, input and ref capacitors, the preamplifier's own noise sampled at the release and in the amplifying phase, and the latch's input noise over the gain at the strobe. The row is missed at every corner and stands as out of reach after three recorded attempts (doc/notes/decision_noise.md). `make noisy_seeds` runs the powerup bench at fast with seeded noise sources of these sizes (`runs/noisy_seeds.log`). Of its eleven runs (nominal and ten seeds), ten ended with `error` low and states 0.032 to 0.968 mV apart (seed 3 two codes from its noiseless code with its bracket passed), and seed 8 failed its bracket and started a rerun that the bench's clock, stopped after 95 us, could not finish.
+The noise in one decision (`decision_noise`) is an estimate from `.noise` and kT/C, referred to the preamplifier's input, and the sum in quadrature of its terms: the reference's output noise weighted by the difference of two samples 3.5 us apart and by the preamplifier's pole (measured from its step response at each corner), kT/C on the hold, input and ref capacitors, the preamplifier's own noise sampled at the release and in the amplifying phase, and the latch's input noise over the gain at the strobe. The row is missed at every corner and stands as out of reach after three recorded attempts (doc/notes/decision_noise.md). `make noisy_seeds` runs the powerup bench at fast with seeded noise sources of these sizes (`runs/noisy_seeds.log`, a run on the 2 MHz logic and the latch before this release). Of its eleven runs (nominal and ten seeds), ten ended with `error` low and states 0.032 to 0.968 mV apart (seed 3 two codes from its noiseless code with its bracket passed), and seed 8 failed its bracket and started a rerun that the bench's clock, stopped after 95 us, could not finish.
 
 The decision offset (`decision_offset`) is `out` minus `ref` at the strobe instant over the gain there, with the auto-zero released through a level shifter, in the preamp_az bench. The powerup seeds show what is left in the whole circuit: the mirror swap puts a glitch of about 1.4 mV on `vbg` for 0.6 us, which the preamplifier still carries at the strobe, about -0.1 mV at the input (doc/notes/preamp.md). The row `residual_mean` holds the signed state difference averaged over the ten seeds of each corner.
 
