@@ -36,3 +36,7 @@ Sixth round (CI runs of 2026-12-26 from clean clones). With the bracket, the log
 The second run (03:36 UTC) took 35 min 20 s and 227.4 min of CPU (README), against aims of 28 min and 185 min, which `signoff/pending` lists.
 
 Seventh round (signoff sim powerup at tt, 2026-12-26, both runs on the same machine at the same load, the landed deck against the 1 MHz clock with the swap and strobe on the falling edge). The run went from 22,508 to 15,266 time points (32% fewer) and from 6.53 to 5.37 minutes of CPU (18% less), with code 15 in both and a state difference of 0.2192 against 0.215 mV. The points left cost more each, since the cheap points of the steps that grow between edges went with the edges, and an edge still takes about 37 points in the 75 ns after it (the clock's corners and the logic's current pulse cut the step to tens of picoseconds). Per microsecond the run takes about 20 points once the clock stops (the 50 ns largest step), 110 while the logic idles and 200 in the search. The clock now stops after 92 us and the run after 105 us, against 95 and 115, because `done` comes 3 to 4 us sooner; the slow run ends at `done` 87.0 us with four rising edges left for the supply current.
+
+Eighth round (2026-12-26, on the logic that sets the code at the falling edge). The tt powerup deck of the CI run started 12:43 UTC, run by hand twice at once on the same machine, took 16,559 time points and 5.51 minutes of CPU with its 50 ns largest step, and 15,532 points and 5.33 minutes with a 100 ns largest step (3% less), with code 16 and 0.2162 against 0.2149 mV. The code's own edge adds about 1,300 points to the 15,266 of the seventh round. The 100 ns step was not taken, for 3%, since the stalls of `doc/notes/calibration_stall.md` depend on the step.
+
+This machine is slower than the one of the earlier CI runs. The landed 2 MHz deck took 6.53 minutes of CPU at tt here (seventh round) against about 2.6 minutes a powerup run in the CI of 03:36 UTC, so CPU times of the two machines do not compare, and the cuts are given as ratios on one machine.
