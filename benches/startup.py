@@ -21,6 +21,7 @@ CASES = {
     "settled_off": ("dc {vdd}", "dc {dvdd}", 0.0, 80e-6,
                     ".ic v(g)={vdd} v(xa)={vdd} v(da)={vdd} v(db)={vdd} v(vcp)={vdd} v(vcn)=0 v(vbg)=0 v(vnb)=0\n"
                     "+ v(xcore.pa)={vdd} v(xcore.pb)={vdd} v(xcore.st)={vdd} v(xcore.ok)={vdd}\n"
+                    "+ v(xcore.nsw)={vdd} v(xcore.gsw)=0 v(xcore.nswb)=0 v(xcore.gswb)={vdd}\n"
                     "+ v(avdd)={vdd} v(avdd_s)={vdd} v(dvdd)={dvdd} v(dvdd_s)={dvdd} v(hi)={dvdd} v(lo)=0 v(t4)={vdd} v(t4b)=0\n"
                     "+ " + " ".join(f"v({net})=0 v({net}b)={{vdd}}" for net in ("t3", "t2", "t1", "t0", "half", "swap", "pre_en"))),
 }
