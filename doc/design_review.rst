@@ -251,12 +251,12 @@ changed plan alone.
      - The swap puts about 1.4 mV on ``vbg`` for 0.6 us, and the preamplifier still carries about -0.1 mV of it at the strobe. The signed state difference averaged -0.110 mV over the seeds at fast, and ten draws never run before averaged -0.090 mV with the worst 0.406 mV off.
      - serious
      - Each swap to state B left ``x`` about 20 fC short, which a proxy bench of one decision located. A 5/0.5 um PMOS dummy on ```x```, gated by the switch driver ``gsw``, returns that charge and nulls the error at the strobe (141, 117 and 151 uV before at tt, slow and fast). The tt mean is the rounding of ten draws, whose spread for one set of ten is about 0.04 mV, so the 0.05 mV aim is missed there after three recorded attempts (``doc/notes/swap_glitch.md``, ``doc/records/residual_mean_1.md`` to ``_3.md``).
-     - GLITCH_RUN
+     - powerup bench, ten seeds at every corner: ``residual_mean`` -0.0143, +0.0039 and -0.0591 mV at tt, slow and fast (CI run of 2026-12-26, 12:43 UTC), met against 0.12 mV; the 0.05 mV aim is missed at fast and listed in ``signoff/pending``; proxy bench ``swap_glitch`` (``runs/glitch.toml``).
    * - 34
      - The decision offset row measured the preamplifier alone on the nominal draw. The latch's own offset (2.7 mV sigma at tt and 3.8 mV at fast in a trial bench of ten seeds, about 0.1 mV sigma at the input over the gain at the strobe) was measured nowhere.
      - serious
      - A bench of the preamplifier and latch together in the decision's timing finds the step on ``vbg`` that the chain reads as zero by six decisions, for every seed. The latch's input pair went from 8/0.5 to 32/1 um with a weak 0.5/2 um tail, so the pair's gain before regeneration divides the offset of the cross-coupled devices; its trip point spreads by 0.70 to 0.90 mV sigma in place of 2.2 to 2.8 (``doc/notes/chain_offset.md``).
-     - ``chain_offset`` bench, ten seeds at every corner, row ``chain_offset`` at most 100 uV: CHAIN_RUN.
+     - ``chain_offset`` bench, ten seeds at every corner, row ``chain_offset`` at most 100 uV: largest 84.2, 71.7 and 96.7 uV at tt, slow and fast (CI run of 12:43 UTC).
    * - 35
      - A disturbance that moves every decision alike passes the bracket: 12 mV of AVDD ripple at 400 kHz at fast ended 1.960 mV off with ``error`` low, and a tone between harmonics moves alternate decisions the other way.
      - serious
@@ -276,7 +276,7 @@ changed plan alone.
      - The 66 calibration transients and the ripple bench took 192 of the CI's 228 minutes of CPU, and the clock's edges set about 13,300 of the 22,500 time points of the tt powerup run.
      - serious
      - A 1 MHz clock with the auto-zero released on a rising edge, the swap and the strobe on falling edges, and ``cmp`` taken straight into the next code at the rising edge that ends the strobe, so a decision takes 7 us and every phase keeps its time. The powerup run at tt went from 22,508 to 15,266 time points and from 6.53 to 5.37 minutes of CPU (``doc/notes/powerup_runtime.md``).
-     - CI_RUN
+     - CI run of 12:43 UTC in the README: 72 min 47 s on a slower machine than before; ``ci_time`` in ``signoff/pending`` with three recorded cuts.
    * - 39
      - Under d_cosim the reset reaches the logic only at a clock edge while ``rst_n`` is low, so a bench clock that starts at the reset release never applies it.
      - minor

@@ -19,40 +19,41 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is the reference manual: pi
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26 from a clean clone (`.ci/run`, started 03:36 UTC), unless a line names another run. In every transistor bench the core is the drawn layout, extracted by signoff with capacitance only (`build/extracted/core_sim.spice`), and the other blocks are schematics with junction areas and estimated wire loads. The corners are the locked ones: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, worst-case resistors, capacitors and HBTs) and fast (ff, 3.6 V, 105 C, best case), with DVDD at 1.2, 1.08 and 1.32 V.
+The figures below come from the CI run of 2026-12-26 from a clean clone (`.ci/run`, started 12:43 UTC), unless a line names another run. That run ended with SIGNOFF PASS for `signoff/core.toml` and SIGNOFF FAIL for `signoff/norcab.toml`, because the startup bench's settled-off case stopped at its first time point at slow (doc/notes/settled_off.md). Every other row was met or listed in `signoff/pending`, and every planted fault was caught. The start-up rows below come from `signoff sim signoff/norcab.toml startup` on the mended bench. In every transistor bench the core is the drawn layout, extracted by signoff with capacitance only (`build/extracted/core_sim.spice`), and the other blocks are schematics with junction areas and estimated wire loads. The corners are the locked ones: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, worst-case resistors, capacitors and HBTs) and fast (ff, 3.6 V, 105 C, best case), with DVDD at 1.2, 1.08 and 1.32 V. The datasheet holds every row with its limit, worst case and seeds.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| state_difference after calibration (powerup) | at most 1 mV | 0.2192 | 0.1728 | 0.2692 |
+| state_difference after calibration (powerup) | at most 1 mV | 0.2162 | 0.1749 | 0.2403 |
 | output, typical | 1.0 to 1.15 V | 1.066 |  |  |
 | output, every corner | 0.95 to 1.2 V | 1.066 | 1.068 | 1.061 |
-| calibration done and output within 0.1% after the ramp (us) | at most 100 us | 77.77 | 79.54 | 75.87 |
-| supply current, both supplies, after calibration, logic drawn (uA) | at most 80 uA at tt | 47.03 |  |  |
-| drift, box method, -40 to 105 C (ppm/C) | at most 80 ppm/C | 13.67 | 21.84 | 21.37 |
-| drift at tt (stretch) | at most 30 ppm/C | 13.67 |  |  |
-| output noise at 10 kHz (nV/rtHz), .noise | at most 200 | 112 | 92.79 | 132 |
-| supply rejection at 1 kHz (dB) | at least 50 dB | 55.97 | 56.04 | 56.23 |
-| loop phase margin (deg) | at least 45 deg | 62.64 | 69.85 | 55.96 |
-| preamplifier phase margin in auto-zero (deg) | at least 45 deg | 87.76 | 87.91 | 87.70 |
-| start-up time (us) | at most 20 us | 7.915 | 12.6 | 4.745 |
-| current left in the start-up injectors (nA) | at most 10 nA | 6.0e-07 | 8.5e-11 | 4.3e-04 |
-| Verilog-A model against transistors, -40 to 105 C at the calibrated code (mV) | at most 1 mV | 0.0228 | 0.0094 | 0.0745 |
-| failed checks of the logic bench | 0 | 0 | | |
+| calibration done and output within 0.1% after the ramp (us) | at most 100 us | 75.79 | 77.52 | 73.88 |
+| supply current, both supplies, after calibration, logic drawn (uA) | at most 80 uA at tt | 43.08 |  |  |
+| drift, box method, -40 to 105 C (ppm/C) | at most 80 ppm/C | 13.99 | 21.44 | 21.75 |
+| drift at tt (stretch) | at most 30 ppm/C | 13.99 |  |  |
+| output noise at 10 kHz (nV/rtHz), .noise | at most 200 | 112.2 | 92.8 | 131.6 |
+| supply rejection at 1 kHz (dB) | at least 50 dB | 55.96 | 56.03 | 56.22 |
+| loop phase margin (deg) | at least 45 deg | 62.44 | 69.62 | 55.78 |
+| preamplifier phase margin in auto-zero (deg) | at least 45 deg | 87.82 | 87.96 | 87.76 |
+| start-up time (us), signoff sim after the bench fix | at most 20 us | 7.938 | 12.62 | 4.784 |
+| current left in the start-up injectors (nA), the same | at most 10 nA | 6.0e-07 | 8.5e-11 | 4.3e-04 |
+| Verilog-A model against transistors, -40 to 105 C at the calibrated code (mV) | at most 1 mV | 0.0229 | 0.0093 | 0.0746 |
+| failed checks of the logic bench (three duty cycles) | 0 | 0 | | |
 | outputs unknown after reset | 0 | 0 | | |
 | violations after detailed routing of the logic | 0 | 0 | | |
-| worst slack of the logic at the slow Liberty corner, 5% derate (ns) | at least 0 | 0.3097 | | |
-| worst slack of the logic at the fast Liberty corner, 5% derate (ns) | at least 0 | 0.1047 | | |
+| worst slack of the logic at the slow Liberty corner, 5% derate (ns) | at least 0 | 0.326 | | |
+| worst slack of the logic at the fast Liberty corner, 5% derate (ns) | at least 0 | 0.107 | | |
 
 The logic and flow rows run once, in Icarus and in the stock OpenROAD flow with its own slow and fast Liberty corners.
 
-The powerup bench draws the logic's current from DVDD as a pulse at each rising clock edge, 4.39 pC a cycle from the flow's power report (10.53 uW at 2 MHz at the typical corner), so the supply current includes the logic with the clock running.
+The powerup bench draws the logic's current from DVDD as a pulse at each rising clock edge, 4.782 pC a cycle from the flow's power report (5.74 uW at 1 MHz at the typical corner), so the supply current includes the logic with the clock running.
 
 | mismatch row, 10 seeds at each corner | limit | tt | slow | fast |
 |---|---|---|---|---|
-| state difference (mV) | at most 1 mV | 0.0115 to 0.2093 (10) | 0.0344 to 0.1735 (10) | 0.0519 to 0.5528 (10) |
-| mean of the signed state difference (mV, own row) | -0.12 to 0.12 mV | -0.0554 | -0.0445 | -0.1101 |
-| drift (ppm/C) | at most 80 ppm/C | 13.62 to 28.95 (10) | 13.33 to 38.69 (10) | 15.34 to 38.5 (10) |
-| draw agreement (mV, own row) | at most 0.2 mV | 0.0129 to 0.0149 (10) | 0.0192 to 0.0258 (10) | 0.011 to 0.0152 (10) |
+| state difference (mV) | at most 1 mV | 0.0451 to 0.2367 | 0.0023 to 0.187 | 0.0449 to 0.2401 |
+| mean of the signed state difference (mV, own row) | -0.12 to 0.12 mV | -0.0143 | +0.0039 | -0.0591 |
+| chain offset, preamplifier and latch (uV, own row) | at most 100 uV | 3.07 to 84.18 | 3.08 to 71.70 | 3.08 to 96.66 |
+| drift (ppm/C) | at most 80 ppm/C | 14.43 to 38.43 | 14.12 to 53.41 | 17.51 to 44.86 |
+| draw agreement (mV, own row) | at most 0.2 mV | 0.0149 to 0.0214 | 0.0315 to 0.0477 | 0.0014 to 0.0087 |
 
 `noise_core` (the noise row with the core alone drawn, `signoff/core.toml`): 112.2, 92.8 and 131.6 nV/rtHz at tt, slow and fast, at most 200, met on the extracted core. `signoff run signoff/core.toml` ends with SIGNOFF PASS.
 
@@ -60,18 +61,20 @@ Rows of the project's own, from the design review:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| highest output during start-up (V) | at most 1.35 V | 1.319 | 1.301 | 1.266 |
-| highest collector, startup bench (V) | at most 1.45 V | 1.411 | 1.356 | 1.383 |
-| highest collector, powerup run (V) | at most 1.45 V | 1.416 | 1.351 | 1.388 |
-| output movement before the first trial (mV) | at most 0.05 mV | 0.0037 | 0.0040 | 0.0031 |
-| hold time constant of the auto-zero difference (us) | at least 100 us | 4892 | 65711 | 730 |
-| decision offset at the strobe, input-referred (uV) | at most 100 uV | 17.6 | 18.8 | 20.8 |
-| noise in one decision, every term in quadrature, estimate (uV) | at most 50 uV | 105.5 | 86.8 | 129.7 |
-| largest state difference with `error` low under AVDD ripple and step (mV) | at most 1 mV, at fast | | | 0.2755 |
-| saturation margin (mV) | at least 50 mV | 140 | 116 | 136 |
+| highest output during start-up (V), signoff sim after the bench fix | at most 1.35 V | 1.321 | 1.302 | 1.268 |
+| highest collector, startup bench (V), the same | at most 1.45 V | 1.413 | 1.357 | 1.385 |
+| highest collector, powerup run (V) | at most 1.45 V | 1.418 | 1.362 | 1.390 |
+| output movement over the auto-zero phase before the first release (mV) | at most 0.05 mV | 0.0038 | 0.0040 | 0.0031 |
+| hold time constant of the auto-zero difference (us) | at least 100 us | 3662 | 59310 | 534 |
+| decision offset of the preamplifier at the strobe, input-referred (uV) | at most 100 uV | 16.4 | 17.4 | 21.3 |
+| noise in one decision, every term in quadrature, estimate (uV) | at most 50 uV | 103.9 | 85.7 | 127.3 |
+| largest state difference with `error` low under AVDD ripple and step (mV) | at most 1 mV, at fast | | | 0.850 |
+| saturation margin (mV) | at least 50 mV | 139.9 | 116.1 | 136.5 |
 | swap switch drop (mV) | at most 30 mV | 13.9 | 17.4 | 13.4 |
 
 `decision_noise` is missed at every corner and stands as out of reach after three recorded attempts (doc/records/decision_noise_1.md to decision_noise_3.md), listed in `signoff/pending`. Its estimate is the sum in quadrature of the reference's output noise, kT/C on the hold, input and ref capacitors, the preamplifier's sampled noise and the latch's noise, and the preamplifier's sampled noise and kT/C are the largest terms (doc/notes/decision_noise.md).
+
+The mean of the signed state difference misses the aim of 0.05 mV at fast (-0.059 mV) and stands with three records (doc/records/residual_mean_1.md to _3.md) in `signoff/pending`. Each seed ends at the code nearest its balance or one code off, so the mean of ten seeds scatters by about 0.04 mV even with no offset in the chain. The ripple bench's sine now falls on the third harmonic of the 7 us decision (428.6 kHz) and ends one code off, 0.850 mV apart, within the 1 mV row but with little margin.
 
 The 1 ms supply ramp with DVDD first is too long for CI. `make long` ran it at tt on the schematic (`runs/long.log`, 2026-12-26, on the 2 MHz logic and the latch before this release; not run again on the present sources): with `rst_n` released at AVDD = 3.0 V the code is 15 and the states differ by 0.221 mV, and with `rst_n` released at 1 us the search ends at code 0 with `error` high.
 
@@ -79,51 +82,7 @@ The 1 ms supply ramp with DVDD first is too long for CI. `make long` ran it at t
 
 ### Mismatch seeds
 
-Every seed of the mismatch runs (`scripts/seeds.py` on the CI run): the state difference at the first trial, code 16 with the half unit off, and after calibration, the final code, the drift over -40 to 105 C with that code held, and the output at 27 C. With the symmetric comparison chain the largest difference after calibration is 0.209 mV at tt, 0.174 mV at slow and 0.553 mV at fast (seed 1, one code below its balance), against 0.488, 0.467 and 0.590 mV in the CI run of 2026-12-25 before it, and the signed difference averages -0.055, -0.044 and -0.110 mV. The preamplifier's new devices leave the mismatch draws of the core as they were, since the first trial's differences agree with that run's to a few microvolts.
-
-| corner | seed | difference before (mV) | difference after (mV) | code | drift (ppm/C) | vbg at 27 C (V) |
-|---|---|---|---|---|---|---|
-| tt | nominal | 0.004 | 0.219 | 15 | 13.7 | 1.0665 |
-| tt | 1 | 0.657 | 0.011 | 14 | 26.2 | 1.0730 |
-| tt | 2 | 0.515 | 0.150 | 14 | 25.7 | 1.0602 |
-| tt | 3 | 2.070 | 0.105 | 11 | 15.9 | 1.0648 |
-| tt | 4 | 0.283 | 0.027 | 15 | 28.9 | 1.0592 |
-| tt | 5 | 0.792 | 0.143 | 17 | 18.8 | 1.0637 |
-| tt | 6 | 0.165 | 0.051 | 15 | 22.7 | 1.0619 |
-| tt | 7 | 2.068 | 0.110 | 11 | 25.1 | 1.0723 |
-| tt | 8 | 2.177 | 0.088 | 20 | 18.5 | 1.0700 |
-| tt | 9 | 1.401 | 0.166 | 12 | 13.6 | 1.0664 |
-| tt | 10 | 0.456 | 0.209 | 16 | 19.3 | 1.0700 |
-| slow | nominal | 0.003 | 0.173 | 15 | 21.8 | 1.0710 |
-| slow | 1 | 0.546 | 0.038 | 14 | 38.7 | 1.0777 |
-| slow | 2 | 0.473 | 0.041 | 14 | 14.5 | 1.0648 |
-| slow | 3 | 1.803 | 0.084 | 10 | 19.4 | 1.0696 |
-| slow | 4 | 0.148 | 0.058 | 15 | 17.0 | 1.0637 |
-| slow | 5 | 0.681 | 0.173 | 17 | 16.3 | 1.0683 |
-| slow | 6 | 0.124 | 0.046 | 15 | 13.3 | 1.0665 |
-| slow | 7 | 1.793 | 0.107 | 10 | 37.3 | 1.0770 |
-| slow | 8 | 2.102 | 0.078 | 21 | 28.5 | 1.0746 |
-| slow | 9 | 1.267 | 0.034 | 12 | 22.2 | 1.0709 |
-| slow | 10 | 0.494 | 0.070 | 17 | 29.6 | 1.0746 |
-| fast | nominal | 0.006 | 0.269 | 15 | 21.4 | 1.0642 |
-| fast | 1 | 0.777 | 0.553 | 13 | 20.9 | 1.0708 |
-| fast | 2 | 0.542 | 0.296 | 14 | 34.9 | 1.0580 |
-| fast | 3 | 2.321 | 0.126 | 11 | 23.9 | 1.0627 |
-| fast | 4 | 0.460 | 0.150 | 15 | 38.5 | 1.0570 |
-| fast | 5 | 0.899 | 0.075 | 17 | 27.3 | 1.0615 |
-| fast | 6 | 0.213 | 0.052 | 15 | 32.0 | 1.0597 |
-| fast | 7 | 2.331 | 0.115 | 11 | 20.0 | 1.0701 |
-| fast | 8 | 2.143 | 0.122 | 19 | 16.4 | 1.0677 |
-| fast | 9 | 1.502 | 0.142 | 13 | 21.6 | 1.0639 |
-| fast | 10 | 0.367 | 0.053 | 16 | 15.3 | 1.0678 |
-
-| corner | vbg at 27 C, mean of 10 seeds (V) | sigma (mV) | largest drift of 10 seeds (ppm/C) |
-|---|---|---|---|
-| tt | 1.0662 | 4.98 | 28.9 |
-| slow | 1.0708 | 5.04 | 38.7 |
-| fast | 1.0639 | 4.98 | 38.5 |
-
-The spread of `vbg` at 27 C over ten seeds at tt is 4.98 mV sigma around 1.0662 V on the extracted core (CI run) and 5.47 mV sigma around 1.0690 V on the schematic (`signoff sim signoff/norcab.toml drift --corner tt --samples 10 --schematic`, 2026-12-25, largest drift 38.7 ppm/C). The two views draw their mismatch in a different order of instances, so their seeds do not pair up. The extracted netlist keeps one instance per unit HBT and rsil unit, 144 and 57, so each keeps its own draw.
+The datasheet's seed table gives every seed of the CI run: the state difference at the first trial and after calibration with its sign, the final code, the drift with that code held, the output at 27 C, and the chain offset of each seed of the chain_offset bench. After calibration the largest difference is 0.237 mV at tt, 0.187 mV at slow and 0.240 mV at fast, against 0.209, 0.174 and 0.553 mV in the CI run of 03:36 UTC before the swap dummy, the new latch and the 1 MHz clock, and no seed ends more than one code from its balance. The output at 27 C spreads by about 5 mV sigma over the ten seeds of each corner, mostly PTAT, which the mirror swap does not see.
 
 ![state difference before the search and after calibration](doc/difference.png)
 
@@ -143,26 +102,26 @@ The spread of `vbg` at 27 C over ten seeds at tt is 4.98 mV sigma around 1.0662 
 
 ### Verilog-A model
 
-`model/norcab.va` gives the output from the trim code, the mirror state, AVDD and temperature in the form of the bandgap equations. The model bench fits it at each corner to block runs of core, DAC, bias and output stage over -40 to 105 C (codes 0, 16 and 31 in both states, and 3.0 and 3.6 V), compiles it with OpenVAF and compares it with the transistors at the code of its own calibration search. In the CI run the fit left 12.5, 5.4 and 36.9 uV rms at tt, slow and fast, and the model stood within 0.0228, 0.0094 and 0.0745 mV of the transistors at code 15 with the half unit, at most 1 mV. The planted DAC fault (bit 2 with 16 units) took it to 2.42 to 2.90 mV.
+`model/norcab.va` gives the output from the trim code, the mirror state, AVDD and temperature in the form of the bandgap equations. The model bench fits it at each corner to block runs of core, DAC, bias and output stage over -40 to 105 C (codes 0, 16 and 31 in both states, and 3.0 and 3.6 V), compiles it with OpenVAF and compares it with the transistors at the code of its own calibration search. In the CI run the fit left 12.5, 5.4 and 36.9 uV rms at tt, slow and fast, and the model stood within 0.0229, 0.0093 and 0.0746 mV of the transistors at code 15 with the half unit, at most 1 mV. The planted DAC fault (bit 2 with 16 units) took it to 2.42 to 2.90 mV.
 
 `make model_yield` (`runs/model_yield.log`, model fitted at each corner, seeds from the CI run of 19:33 UTC) calibrated a thousand draws of HBT area, R2/R1 and mirror ratio at the kit's sigmas with the logic's search. No part exceeded 80 ppm/C or 1 mV of state difference at any corner, and mean plus three sigma of the drift was 43.3, 55.1 and 49.5 ppm/C at tt, slow and fast. The model spreads the output at 27 C by 6.14 mV sigma against 4.98 to 5.00 mV over the ten transistor seeds of each corner, and the drift by 7.1 to 10.0 ppm/C sigma against 5.0 to 9.3. Both ratios (1.23, and 1.06 to 1.42) lie inside the 0.73 to 1.65 that ten seeds leave open at 90% confidence, so the two agree as far as ten seeds can tell. The model leaves out the mismatch of every device but the HBTs, the resistor strings and Ma and Mb, and draws no comparator offset or noise, so its state difference is the rounding alone and cannot exceed half an LSB. Its search has no bracket, which a search without comparator offset or noise always passes. The state difference that the comparison chain leaves is the powerup bench's and the ripple bench's.
 
 ### Calibration logic
 
-`make flow` runs the kit's stock OpenROAD flow on `cal_ctrl` (settings in `flow/`): slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 2 MHz clock with a 5% derate on cells and nets, clock tree clusters of 8, tracks at 0.48 and 0.42 um and fill without decap cells. In the CI run detailed routing left no violation, the worst slack was 0.3097 ns at the slow corner and 0.1047 ns at the fast one (both hold), the core area was 8,361 um^2 in a die of 16,357 um^2, and OpenROAD's report gave 10.53 uW for the logic at the typical corner with an input activity of 0.1. The state register is kept out of yosys's FSM recoding so that the decode of the unused encodings stays, and that decode is most of the rise from 5.84 uW before the bracket (doc/notes/cal_ctrl.md).
+`make flow` runs the kit's stock OpenROAD flow on `cal_ctrl` (settings in `flow/`): slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 1 MHz clock from the SDC with a 5% derate on cells and nets, `cmp` timed from the falling edge that raises the strobe, clock tree clusters of 8, tracks at 0.48 and 0.42 um and fill without decap cells. In the CI run detailed routing left no violation, the worst slack was 0.326 ns at the slow corner and 0.107 ns at the fast one (both hold), the core area was 8,491 um^2 in a die of 16,671 um^2, and OpenROAD's report gave 5.74 uW for the logic at the typical corner with an input activity of 0.1, 4.782 pC a cycle. The state register is kept out of yosys's FSM recoding so that the decode of the unused encodings stays (doc/notes/cal_ctrl.md).
 
-The logic bench (`benches/logic.py`) runs `tests/logic/cal_ctrl_tb.sv` in Icarus against a behavioural core and comparator that follow the model's equations: 547 calibrations, among them every mismatch from -15.5 to +15.5 LSB in quarter-LSB steps, balance points on and near every code boundary, 305 searches with one decision flipped by the bench's comparator (194 of them rerun, as a search that ends two or more LSB off must), searches with flips in both passes (3 end with `error`), 4 forced unused state encodings (all 4 start a new calibration), `rdy` after the time-out, both rails and a reset in the middle of a search. It found no failure, the largest residual was 0.5 LSB, and `rdy` to `done` took 72.65 us for one search and 125.15 us with a rerun. The reset test (`tests/logic/cal_ctrl_reset_tb.sv`) holds `rst_n` low with every input unknown and then known, and found no unknown output.
+The logic bench (`benches/logic.py`) runs `tests/logic/cal_ctrl_tb.sv` in Icarus against a behavioural core and comparator that follow the model's equations, at 50, 40 and 60% clock duty, and checks every output in both halves of every cycle. Each duty runs 551 calibrations, among them every mismatch from -15.5 to +15.5 LSB in quarter-LSB steps, balance points on and near every code boundary from code 0 to 31, 305 searches with one decision flipped by the bench's comparator (194 of them rerun, as a search that ends two or more LSB off must), searches with flips in both passes (3 end with `error`), 4 forced unused state encodings (all 4 start a new calibration), `rdy` after the time-out, both rails and a reset in the middle of a search. In the CI run it found no failure, the largest residual was 0.5 LSB, and `rdy` to `done` took 70.15 us for one search and 119.15 us with a rerun. The reset test (`tests/logic/cal_ctrl_reset_tb.sv`) holds `rst_n` low with every input unknown and then known, samples both halves of every cycle through a calibration and the time-out, and found no unknown output.
 
 ### Planted faults
 
-Each fault is a patch that signoff applies to a copy of the project. All four were caught in the CI run.
+Each fault is a patch that signoff applies to a copy of the project. All four were caught in the CI run of 12:43 UTC.
 
 | fault | slip | caught by |
 |---|---|---|
 | `tests/faults/layout_short.patch` | the two Q2 columns of the drawn array take the Q1 collector bus | LVS of the core (`signoff/core.toml`) |
 | `tests/faults/vcp_diode_width.patch` | the vcp diode of the bias block typed ten times too wide | `saturation`, -207.4 to -319.7 mV against at least 50 |
 | `tests/faults/dac_bit2_weight.patch` | bit 2 of the trim DAC pasted with the sixteen units of bit 4 | `model_agreement`, 2.42 to 2.90 mV against at most 1 |
-| `tests/faults/logic_half_late.patch` | the half unit switched on with `done` instead of the check phase | `logic_bench`, 10069 failed checks |
+| `tests/faults/logic_half_late.patch` | the half unit switched on with `done` instead of the check phase | `logic_bench`, 30426 failed checks over the three duties |
 
 ## Interface
 
@@ -179,7 +138,7 @@ Each fault is a patch that signoff applies to a copy of the project. All four we
 
 `rst_n` must stay low until AVDD has reached 3.0 V. A release during a slow supply ramp can run the search on a core without headroom and keep a wrong code: in the 1 ms ramp with `rst_n` released at 1 us (`make long`, tt, schematic, `runs/long.log`) the search ran with AVDD near 1.8 V and ended at code 0 with `error` high, while the same ramp with `rst_n` released at 3.0 V ended at code 15 with 0.193 mV between the states.
 
-The calibration waits for `rdy` (vbg above 0.73 to 0.85 V), then 10 cycles, then searches the five bits MSB first. Each bit takes 7 cycles: state A with the preamplifier in auto-zero and the trial code from the falling edge of the first cycle, the release at a rising edge, the swap to state B at the falling edge half a cycle later and the strobe at the falling edge 3.5 us after the release. `cmp` is taken at the rising edge that ends the strobe. Two more decisions then bracket the final code with one LSB of slack (the code minus one must read low and the code plus two high); a failed bracket runs the search once more, and a second one sets `error`. After the bracket the half unit is switched on, the final code is held 3 cycles in A, 3 in B and 3 in A again (the check phase the powerup bench reads), and `done` rises 70 us after `rdy`, or 119 us with a rerun (phase table in the datasheet). DONE_TIMES
+The calibration waits for `rdy` (vbg above 0.73 to 0.85 V), then 10 cycles, then searches the five bits MSB first. Each bit takes 7 cycles: state A with the preamplifier in auto-zero and the trial code from the falling edge of the first cycle, the release at a rising edge, the swap to state B at the falling edge half a cycle later and the strobe at the falling edge 3.5 us after the release. `cmp` is taken at the rising edge that ends the strobe. Two more decisions then bracket the final code with one LSB of slack (the code minus one must read low and the code plus two high); a failed bracket runs the search once more, and a second one sets `error`. After the bracket the half unit is switched on, the final code is held 3 cycles in A, 3 in B and 3 in A again (the check phase the powerup bench reads), and `done` rises 70 us after `rdy`, or 119 us with a rerun (phase table in the datasheet). In the powerup bench, whose 10 us supply ramp ends at 11 us, `done` rises at 85.0 us at tt, 87.0 us at slow and 83.0 us at fast (CI run of 12:43 UTC).
 
 The kit's HBT and resistor mismatch gives `vbg` a spread of about 5 mV sigma at 27 C, mostly PTAT, which the mirror swap does not see. Q2 has 16 unit npn13G2 instances and Q1 has 128, and R1 and R2 are strings of 12 and 45 rsil units, each its own instance, so that this tilt stays near 3 mV per sigma over the temperature range (doc/notes/hbt_array.md). The row `drift_mismatch` holds the drift of ten seeds at every corner.
 
@@ -205,7 +164,7 @@ Runs too long for CI are make targets whose record, failures too, is committed:
 - `make dac_transfer` runs the state difference at every trim code at tt (`runs/dac.toml`) into `runs/dac_transfer.log`.
 - `make model_yield SEEDS=FOLDER` runs the model bench at each corner and draws a thousand parts through the fitted model, beside the drift seeds of the signoff run in FOLDER (`runs/model_yield.log`).
 
-`python3 scripts/plots.py SPEC LABEL` draws the datasheet plots in `doc/` from the waveforms of a `signoff run`, `python3 scripts/datasheet.py SPEC LABEL` writes the datasheet's tables from its figures, and `python3 scripts/seeds.py SPEC` prints the table of seeds below. `make layout_plot` draws `doc/core_layout.png`.
+`python3 scripts/plots.py SPEC LABEL` draws the datasheet plots in `doc/` from the waveforms of a `signoff run`, `python3 scripts/datasheet.py SPEC LABEL` writes the datasheet's tables from its figures, and `python3 scripts/seeds.py SPEC LABEL` writes its seed tables. `make layout_plot` draws `doc/core_layout.png`.
 
 `.ci/run` installs the Python packages (pytest, numpy, scipy, matplotlib and gdstk from PyPI), calls `make test` and prints its wall time and the CPU time of everything it ran. It fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
@@ -213,7 +172,7 @@ The project needs `signoff`, the sign-off command installed on these machines, t
 
 ### Run time of CI
 
-The CI run that the tables quote (2026-12-26, started 03:36 UTC from a clean clone beside the lock, empty HOME, 8 cores) took 35 minutes 20 seconds from start to end, of which `make test` took 2119 s. Its last lines were SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/norcab.toml`. The CPU time of everything it ran was 227.4 minutes (user and system, from `times` in `.ci/run`), so a machine of 2 cores would need at least 114 minutes. Both miss the aims of 28 minutes on 8 cores and 185 minutes of CPU, which `signoff/pending` lists. A last run on the commit with the ripple bench's input checks and their tests (started 04:17 UTC) gave the same figures and verdicts in 35 minutes 56 seconds with 228.5 minutes of CPU. The 66 calibration transients take most of it: about 86 minutes for the 33 powerup runs and 92 for the 33 drift runs (from the run folders' times), against 66 and 82 in the run of 2026-12-25 at 22:04 UTC before the bracket. The bracket adds two decisions of 15 cycles to every calibration, the ripple bench adds 6 minutes, and the cuts that were made and tried are in doc/notes/powerup_runtime.md.
+The CI run that the tables quote (2026-12-26, started 12:43 UTC from a clean clone beside the lock, empty HOME, 8 cores) took 72 minutes 47 seconds and ended with SIGNOFF PASS for `signoff/core.toml` and SIGNOFF FAIL for `signoff/norcab.toml` (the startup bench's settled-off case at slow, mended since), so `.ci/run` stopped before printing its CPU time. The run folders' times add up to about 433 minutes of simulation: 156 for the 33 powerup runs, 188 for the 33 drift runs, 14 for the ripple bench and 75 for the rest, beside the faults' reruns, the flow and the unit tests. This machine is slower than the one of the earlier CI runs: the landed 2 MHz powerup deck took 6.53 minutes of CPU at tt here against about 2.6 minutes a run in the CI of 03:36 UTC (227.4 minutes of CPU and 35 minutes 20 seconds in all). On one machine the 1 MHz clock took the tt powerup run from 22,508 to 15,266 time points and 18% less CPU (doc/notes/powerup_runtime.md). The aims of 175 minutes of CPU and 28 minutes on 8 cores are missed, and `signoff/pending` lists them with the three cuts. A machine of 2 cores as slow as this one would not finish within CI's 120 minutes.
 
 ## Layout of the sources
 
