@@ -32,7 +32,7 @@ A bracket that decides the final code and the code plus one again sits on the sa
 
 ## Calibration clock of 1 MHz
 
-The calibration clock was lowered from 2 MHz to 1 MHz with every phase kept at its time. A decision, search bit or bracket side, now takes 7 cycles. The trial code is applied with the auto-zero closed at the rising edge that starts cycle 0, and the auto-zero is released at the rising edge of cycle 3. The mirror swaps to state B at the falling edge half a cycle later, and the strobe rises at the falling edge in cycle 6. The rising edge that ends cycle 6 takes `cmp` into the code, drops the strobe, returns the mirror to state A, closes the auto-zero and applies the next trial code. State A therefore settles 3.0 us on the new code before the release. The tail after `rdy` is 10 cycles, the time-out 128 cycles and the check phase 3 cycles in each state.
+The calibration clock was lowered from 2 MHz to 1 MHz with every phase kept at its time. A decision, search bit or bracket side, now takes 7 cycles. The trial code is applied with the auto-zero closed at the rising edge that starts cycle 0, and the auto-zero is released at the rising edge of cycle 3. The mirror swaps to state B at the falling edge half a cycle later, and the strobe rises at the falling edge in cycle 6. The rising edge that ends cycle 6 takes `cmp` into the code, drops the strobe, returns the mirror to state A and closes the auto-zero; the next trial code follows half a cycle later (last section). The tail after `rdy` is 10 cycles, the time-out 128 cycles and the check phase 3 cycles in each state.
 
 The time from the release to state B is the high time of the clock and the strobe width is its low time, so both depend on the duty cycle, which must stay within 40 to 60%. The testbench runs at 50, 40 and 60% duty and checks both times against the high and low times of its clock at every decision. Outputs are read in the middle of each half cycle.
 
@@ -60,3 +60,7 @@ The logic bench (`signoff sim signoff/norcab.toml logic`, 2026-12-26, RTL in Ica
 | core area (um^2) | 7,887 in a die of 15,942 |
 
 Both times from `rdy` to `done` include 0.15 us from `rdy` to the next rising edge, so a search with a rerun takes at most 120 us. The worst slacks are hold. The worst setup slack is 197.45 ns at the slow corner and 198.79 ns at the fast one, both on `cmp`. The charge per cycle is above the 4.39 pC of the 2 MHz logic, whose power was 10.53 uW, and the current pulse of `benches/logic_supply.inc` must follow it.
+
+## Trial code on the falling edge
+
+The code applied at the same edge as the swap back to A stopped drift calibrations at slow in an HBT of the core (doc/notes/calibration_stall.md). The trial code and the half unit now come from falling-edge copies of their registers, half a cycle after the swap back, as in the 2 MHz logic, so a new code settles 2.5 us in state A before the release. The testbench checks the previous code in the first half of every decision and of the check phase. On this logic the logic bench gave the same figures as above, with failures 0 at every duty, and the flow in the CI run of 2026-12-26 (12:43 UTC) gave a slack of 0.326 and 0.107 ns, no route violation, 5.74 uW and 4.782 pC a cycle, on 8,491 um^2 of core in a die of 16,671 um^2.
