@@ -32,7 +32,7 @@ A bracket that decides the final code and the code plus one again sits on the sa
 
 ## Calibration clock of 1 MHz
 
-The calibration clock was lowered from 2 MHz to 1 MHz with every phase kept at its time. A decision, search bit or bracket side, now takes 7 cycles. The trial code is applied with the auto-zero closed at the rising edge that starts cycle 0, and the auto-zero is released at the rising edge of cycle 3. The mirror swaps to state B at the falling edge half a cycle later, and the strobe rises at the falling edge in cycle 6. The rising edge that ends cycle 6 takes `cmp` into the code, drops the strobe, returns the mirror to state A and closes the auto-zero; the next trial code follows half a cycle later (last section). The tail after `rdy` is 10 cycles, the time-out 128 cycles and the check phase 3 cycles in each state.
+The calibration clock was lowered from 2 MHz to 1 MHz with every phase kept at its time. A decision, search bit or bracket side, now takes 7 cycles. The auto-zero closes at the rising edge that starts cycle 0, and the auto-zero is released at the rising edge of cycle 3. The mirror swaps to state B at the falling edge half a cycle later, and the strobe rises at the falling edge in cycle 6. The rising edge that ends cycle 6 takes `cmp` into the code, drops the strobe, returns the mirror to state A and closes the auto-zero; the next trial code follows half a cycle later (last section). The tail after `rdy` is 10 cycles, the time-out 128 cycles and the check phase 3 cycles in each state.
 
 The time from the release to state B is the high time of the clock and the strobe width is its low time, so both depend on the duty cycle, which must stay within 40 to 60%. The testbench runs at 50, 40 and 60% duty and checks both times against the high and low times of its clock at every decision. Outputs are read in the middle of each half cycle.
 
