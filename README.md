@@ -183,14 +183,14 @@ The CI run that the tables quote (2026-12-26, started 12:43 UTC from a clean clo
 | `model/norcab.va` | Verilog-A model of the output against code, state, supply and temperature |
 | `flow/` | settings, constraints and hooks of the stock OpenROAD flow for `cal_ctrl` |
 | `layout/` | `core.py` (the core drawn with gdstk), `rules.py` (LU.b and wide-metal spacing), `extracted.py` (the simulated copy of the extraction), `plot.py`, and `extract.toml` for `signoff extract` |
-| `benches/` | sign-off benches (plain decks and command benches), the logic's supply current that the powerup decks include (`logic_supply.inc`), hand-run unit decks and their copies for the crossings in `benches/unit/` |
+| `benches/` | sign-off benches (plain decks and command benches), the clock and the logic's supply current that the calibration decks include (`clock.inc`, `logic_supply.inc`), hand-run unit decks and their copies for the crossings, and the swap glitch's proxy deck in `benches/unit/` |
 | `norcab/` | measurement code (loop gain, box drift, settling, averaging, saturation margin, DAC linearity, step pole, decision noise), the model's equations, fit and search, the flow's report parsing, ngspice runs and device look-up for command benches, the static reference fixture, the whole circuit with its logic for the drift and ripple benches (`calibration.py`) |
 | `scripts/gmid.py` | gm/ID tables of the kit's hv and lv MOS, written to `sizing/` (generated files) |
 | `scripts/core_ratio.py` | R2/R1 study on the full HBT model at the final array, written to `doc/core_ratio_table.md` |
 | `scripts/plots.py`, `scripts/datasheet.py`, `scripts/seeds.py` | datasheet plots, the datasheet's tables and the table of seeds from a signoff run |
 | `scripts/model_yield.py` | a thousand mismatch draws through the fitted model, beside the transistor seeds |
-| `runs/` | configurations and records of the runs outside CI (`make long`, `make crossings`, `make noisy_seeds`, `make dac_transfer`, `make model_yield`) |
+| `runs/` | configurations and records of the runs outside CI (`make long`, `make crossings`, `make noisy_seeds`, `make dac_transfer`, `make model_yield`) and of the swap glitch's proxy bench (`glitch.toml`) |
 | `signoff/` | sign-off configurations (`norcab.toml`, `core.toml`), the copied lock, the pending list |
 | `mk/` | make rules of the logic, the layout, the crossings, the noisy seeds, the flow, the DAC transfer and the model |
 | `tests/` | unit tests; inputs written for them in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, the records of the decision-noise attempts (`doc/records/`) and plots |
+| `doc/` | design review table, design notes, the records of the decision-noise and mean-residual attempts (`doc/records/`) and plots |
