@@ -16,3 +16,5 @@ With the drift bench's calibration run on a 1 us ramp (2026-12-26), the CI run o
 With the 1 MHz clock the CI run of 2026-12-26 (started 11:42 UTC) stopped the drift bench's calibration at slow for seeds 1, 3 and 4 with `Timestep too small` in the same Q1 unit (`x103`), each 0.3 or 3.3 ns after the rising edge that ends the last bracket decision (70, 71 or 72 us). Seed 3 finished on the 2 us ramp, and seeds 1 and 4 stopped in every try, so that run failed. At that edge the first 1 MHz logic returned the mirror to A, closed the auto-zero, ended the strobe and set the final code with the half unit, all at once. The 2 MHz logic had set the code half a cycle after the other three.
 
 Seed 1's stopped deck was run again by hand with two changes of the logic (2026-12-26). With the mirror returned to A half a cycle late, it stopped at the same instant. With the code and the half unit set at the falling edge half a cycle after the others, it ran to the check phase (code 12). The logic now sets the code and the half unit from falling-edge copies, so a new code settles 2.5 us in state A before the release, against 3.0 us before. The CI run that follows is the test of the other seeds.
+
+`make crossings` on the present sources (2026-12-26) stopped the powerup run at ss_cold_high (ss, -40 C, 3.6 V) in the same unit `x103` at 75.5 us, 3 ns after the falling edge that sets the final code and the half unit. Moving the code to the falling edge therefore separates it from the other outputs but does not remove the stall at every crossing. The case is listed in `signoff/pending`.
