@@ -98,7 +98,7 @@ The datasheet's seed table gives every seed of the CI run: the state difference 
 
 ### Crossings
 
-`make crossings` ran the shortest benches and the powerup bench at four crossings of the ranges on the extracted core (`runs/crossings.log`, 2026-12-26, present sources). Every row of those benches is met except `decision_noise` (87.4, 128.9, 94.9 and 119.1 uV at ss_cold_high, ff_hot_low, ss_cold_low_bcs and ff_hot_high_wcs), which is missed at the locked corners too (doc/notes/crossings.md).
+`make crossings` ran the shortest benches, the chain_offset bench and the powerup bench at four crossings of the ranges on the extracted core (`runs/crossings.log`, 2026-12-26, present sources). At ss_cold_high (ss, -40 C, 3.6 V) the powerup run stopped with a timestep too small in Q1 unit x103 at 75.5 us, at the falling edge that sets the final code, so its rows have no figure there, which `signoff/pending` lists (doc/notes/calibration_stall.md). Every other row of those benches is met, except `decision_noise` (86.3, 126.5, 93.7 and 116.9 uV at ss_cold_high, ff_hot_low, ss_cold_low_bcs and ff_hot_high_wcs), which is missed at the locked corners too. The chain offset reads 21.8, 21.8, 34.3 and 15.5 uV there on the nominal draw.
 
 ### Verilog-A model
 
