@@ -75,26 +75,25 @@ def total_power_uw(text):
     return total * 1e6
 
 
+def _one_positive(pattern, text, name):
+    """The one match of pattern in text as a positive number."""
+    found = re.findall(pattern, text, re.M)
+    if len(found) != 1:
+        raise ReportError(f"expected one {name}, found {len(found)}")
+    value = _number(found[0], name)
+    if value <= 0:
+        raise ReportError(f"{name} is {found[0]}")
+    return value
+
+
 def clock_period_ns(sdc):
     """Period of the one create_clock in an SDC, in ns."""
-    found = re.findall(r"^\s*create_clock\b.*?\s-period\s+(\S+)", sdc, re.M)
-    if len(found) != 1:
-        raise ReportError(f"expected one create_clock with a period, found {len(found)}")
-    period = _number(found[0], "the clock period")
-    if period <= 0:
-        raise ReportError(f"the clock period is {found[0]}")
-    return period
+    return _one_positive(r"^\s*create_clock\b.*?\s-period\s+(\S+)", sdc, "clock period of a create_clock")
 
 
 def nominal_voltage_v(liberty):
     """Supply voltage of a Liberty library, from its nom_voltage."""
-    found = re.findall(r"^\s*nom_voltage\s*:\s*([^;\s]+)\s*;", liberty, re.M)
-    if len(found) != 1:
-        raise ReportError(f"expected one nom_voltage in the library, found {len(found)}")
-    voltage = _number(found[0], "the nominal voltage")
-    if voltage <= 0:
-        raise ReportError(f"the nominal voltage is {found[0]}")
-    return voltage
+    return _one_positive(r"^\s*nom_voltage\s*:\s*([^;\s]+)\s*;", liberty, "nom_voltage of the library")
 
 
 def charge_per_cycle_pc(power_uw, period_ns, supply_v):
